@@ -1,0 +1,58 @@
+# Magic batch driver: paints CELL from its layout script and sizes, writes GDS and LEF.
+# Run from the repository root: CELL=name magic -dnull -noconsole -rcfile RC cells/draw.tcl
+
+proc draw_main {} {
+    set cell $::env(CELL)
+    set sizes_file views/sizes/$cell.tcl
+    set script cells/layout/$cell.tcl
+    foreach file [list $sizes_file $script] {
+        if {![file exists $file]} {
+            error "draw: $file is missing"
+        }
+    }
+
+    source cells/hd.tcl
+    set sizes [dict create]
+    if {[catch {source $sizes_file} message]} {
+        error "draw: $sizes_file does not read: $message"
+    }
+    set ::sizes $sizes
+
+    file mkdir build/mag build/gds build/lef
+    file delete -force build/mag/$cell.mag
+    cd build/mag
+    drc off
+    load $cell -silent
+    cd ../..
+    uplevel #0 [list source $script]
+    hd::set_bbox
+    select top cell
+
+    cd build/mag
+    save $cell
+    cd ../..
+    gds write build/gds/$cell.gds
+    lef write build/lef/$cell.lef
+
+    # Magic's own full-rule DRC, reported here as a first look; signoff judges
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    set count [drc list count total]
+    set report [open build/mag/$cell.drc w]
+    foreach {why boxes} [drc listall why] {
+        puts $report "$why: [llength $boxes]"
+        foreach box [lrange $boxes 0 4] { puts $report "    $box" }
+    }
+    close $report
+    puts "draw: $cell Magic DRC errors: $count"
+
+}
+
+if {[catch draw_main message]} {
+    puts stderr "draw: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt

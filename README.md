@@ -1,0 +1,52 @@
+# Zedet
+
+Zedet is a small SKY130 standard-cell library and the study behind it. We compare
+dual-edge-triggered flip-flop (DETFF) topologies, size their stages by logical effort with gate
+parameters fitted on extracted layouts, draw each cell in the sky130_fd_sc_hd template with Magic,
+and characterise it after extraction over -40 to 125 C. The library is for a maintainer who must
+pick one DETFF and one 2-bit bank for the next release.
+
+Everything we write is Tcl: Magic scripts paint each layout, the sizer and characteriser are Tcl
+packages, ngspice decks are written by Tcl, and the tests are tcltest. Make drives the flow.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every view into build/: GDS and LEF from the Magic scripts, schematics from topology and sizes |
+| `make test` | runs the tcltest suites, then `signoff run signoff/cells.toml` on what `make` built |
+
+`make views` copies the rebuilt LEF and schematics into views/ for commit. CI runs `.ci/run`,
+which installs what the flow needs, runs `make test` and prints the wall time of every stage and
+the pending list.
+
+## Sign-off
+
+The project needs the `signoff` command installed on the machine (`signoff help` describes it).
+It is our sign-off: DRC, abutment, LVS, extraction, LEF, originality, the routed block, the
+Verilog and Liberty models and the specification rows are all judged by it, and we write no checks
+of our own for what it checks. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+every failing item is listed in signoff/pending with its reason, so the library is not yet
+released.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| cells/ | hd.tcl (template constants and Magic painting procedures), draw.tcl (the Magic batch driver), schematic.tcl, topology/, layout/ |
+| le/ | the logical-effort sizer (zedet::le) and `tclsh le/size.tcl PATHFILE` |
+| char/ | fanout sweeps and fits (zedet::char) |
+| views/ | generated and committed views: sizes/, spice/, lef/, fits/ |
+| signoff/ | cells.toml, the locked cells.limits.toml, pending |
+| tests/ | tcltest suites, cases/ (inputs we write), fixtures/ (files from elsewhere), faults/ (planted bugs) |
+| doc/ | design review and reports |
+| build/ | ignored; every generated GDS, Magic database, extraction and simulation run |
+
+## Cells
+
+| cell | state |
+|---|---|
+| zedet_sc_hd__detff_tg_1 | Topology A: transmission-gate latch pair merged by a transmission-gate mux, drawn with initial hand-chosen widths (28 sites) |
+
+The other cells of the plan are listed in signoff/pending under the zedet: prefix until they are
+drawn.
