@@ -300,7 +300,7 @@ proc hd::pin {name x y direction} {
     if {![hd::on_track $x $y]} {
         error "hd: pin $name at ($x, $y) is not on a li1 track crossing"
     }
-    set class [dict get {in input out output inout inout} $direction]
+    set class [dict get {in input out output inout inout tristate tristate} $direction]
     hd::port_label $name locali $x $y $class signal
 }
 

@@ -1,0 +1,130 @@
+Design review
+=============
+
+Before any design work the plan was reviewed by reviewers who had no part in it. They got only the
+requirements and the plan, worked concrete cases through it, and reported only faults they could
+show with a failing case. The plan was then changed for each finding. The full cases are kept in
+"Design review of the architecture", and the table below lists each finding with what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With N = round(log4 PE), Example 1 (PE = 125/9) gets EF = 3.73 instead of 1.93, Example 2
+       (PE = 128) gets 3.36 instead of 5, and the branching case (PE = 36) 3.30 instead of 6.
+     - high
+     - N is the number of stages the path lists, with log4 PE printed beside it. Only an output
+       driver chain takes its length from log4 PE, rounded half up.
+     - tests/le.test (the three worked examples and the driver-chain rule at PE = 128), and the
+       le_stage_count fault, which signoff replays.
+   * - DR2
+     - clkinv_1 and tgmux2i_1 are row cells. In a configuration of their own they need a routed
+       block, Liberty and Verilog, and a limits file of their own, so every run fails.
+     - high
+     - Both are library cells with Liberty and Verilog (legal pairs CLK and CLK_N, S and S_N, Y's
+       capacitance with the driver off), and the block places one of each.
+     - Both are drawn and listed in signoff/cells.toml, where drc, abutment, lvs, pex, lef,
+       original and rebuilt pass. Their Liberty, Verilog and the block are still open in
+       signoff/pending.
+   * - DR3
+     - Behind an off minimum transmission gate with D opposite, a held 0 drifted 15 mV in 10 us
+       and a held 1 still read 1.21 V after 1 ms at ss_125C_1v60. A copy with its feedback cut
+       passes a 10 us stopped-clock bench at every corner.
+     - high
+     - The retention bench puts a stated disturbance charge on the held storage net, which is
+       labelled at the top level, and requires that net and Q back within 10% of the rails.
+     - The retention bench (not built yet, open in signoff/pending).
+   * - DR4
+     - The narrowest modelled keeper (0.36 um) gives about 10 uA at ss_125C_1v60 against about
+       10 pA of leakage, and a narrower one stops ngspice with no model bin, a crash and no catch.
+     - high
+     - The disturbance bench of DR3 makes keeper strength count. The patch narrows the keeper in
+       the copy's layout script and schematic, and if no modelled width fails at that corner alone
+       the fault stays a listed miss with its figures.
+     - The retention bench (not built yet, open in signoff/pending).
+   * - DR5
+     - Clock stopped 10 us high and 10 us low with D toggling every 1 ns costs about 1,000 s per
+       cell and corner, 400 core-minutes for eight cells at three corners, and one deck holding
+       every cell runs past the 30-minute limit for a bench run.
+     - high
+     - The disturbance bench is a short transient, one ngspice process per cell, with its
+       measured time in the budget.
+     - The retention bench (not built yet, open in signoff/pending).
+   * - DR6
+     - Magic extracts a standard-cell nfet under 0.42 um as special_nfet_01v8, so nfet_01v8 at
+       w = 0.36 fails LVS on device kind. A 0.70 um nfet folded in two has 0.35 um fingers.
+     - high
+     - The schematic writer names each device and finger as Magic extracts it. Folding keeps every
+       finger at or above the minimum by rounding the total up, and the sizer prints it.
+     - tests/schematic.test (nfet widths 0.36, 0.415, 0.42, 0.70 and 0.78 um) and signoff's lvs
+       check on zedet_sc_hd__detff_tg_1.
+   * - DR7
+     - With one clock inverter, Topology A's CLK pin at minimum widths carries 3.1 um of gate
+       (4.3 fF) against a 1.97 fF limit and Topology B's D pin 2.2 fF against 1.85 fF. The merge
+       stages were fitted from data inputs, though the clock edge enters at S or CLK.
+     - medium
+     - CLK enters through a local pair of inverters and D through one input inverter in every
+       flip-flop. The leaf gates are also fitted from CLK and S, and the sizer stops with an
+       error when the clamped minimum breaks a pin limit.
+     - The local clock inverter pair and input inverter in cells/topology/detff_tg.tcl, and the
+       sizer's pin-limit cases in tests/le.test (le-pin-exceeded, le-pin-met). Fits from CLK and
+       S: leaf-gate issue (not yet done).
+   * - DR8
+     - One ngspice process per table means at least 12 processes per flip-flop and corner, which
+       is 84 to 118 s of model loading against a 90 s budget, and each point costs 0.3 s.
+     - high
+     - One process per cell and corner runs every table over fixed grids (5 x 5 delay, 3 clock
+       slews for constraints, 10 halvings), about 350 transients or 2 core-minutes.
+     - The characteriser (not built yet).
+   * - DR9
+     - The stages sum to 32 minutes on 8 cores but about 87 on 2, over the specification's 60,
+       and the sign-off checks, benches and fault replays had no line in the budget.
+     - high
+     - The budget has a row per stage for both core counts, and a full run on two cores is timed
+       when the first bench exists. If that figure holds, the flow changes, never the checks.
+     - .ci/run prints each stage's wall time. The 2-core timing run is not done yet.
+
+Second review
+-------------
+
+Two further cases were found by reading the plan, with nothing simulated. We then ran the shortest
+simulation that could show the first. Both parts they concern (Topology C, and the characteriser
+with the duty bench) are not built yet, and neither case is fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 46 28
+
+   * - Case
+     - Run and result
+     - Rule
+   * - Topology C merges its latches with an AOI22 selected by CLK_N and CLK_P. When CLK rises,
+       CLK_N falls one loaded inverter delay before CLK_P rises, so both selects are low for a
+       moment. With both latches and Q at 1, the AOI22 output can rise and Q can dip before it
+       recovers.
+     - Topology C is not built yet, so tests/cases/review/aoi22_gap.sp (run by aoi22_gap.tcl beside
+       it) uses the kit's inv_1 clock pair, a22oi_1 and inv_1 output stage, a 100 ps CLK edge, 3 fF
+       on each select net and 10 fF on Q. Both selects were below VDD/2 for 92 ps at ss_125C_1v60
+       and 64 ps at tt_027C_1v80. The AOI22 output rose to 0.354 V and 0.398 V (22% of VDD), and Q
+       dipped 6.4 mV and 7.7 mV (0.40% and 0.43% of VDD), so at 3 fF Q stayed on its rail. The same
+       deck kept Q within 10% at 6 and 12 fF per select net, and at 16 fF Q dipped 12.2% of VDD at
+       ss_125C_1v60 and 16.0% at tt_027C_1v80. At the falling edge, where the selects overlap high,
+       Q moved by at most 1.4 mV. The kit netlists carry no wiring parasitics, and the kit inv_1
+       input (2.30 fF in its tt Liberty) is above the CLK pin limit, so the cell's own first clock
+       inverter must be smaller than this deck's and is not covered by these figures.
+     - The AOI22 of Topology C is driven by local selects that overlap high at both clock edges.
+       A capture row fails if Q leaves its rail when consecutive captured bits are equal.
+   * - The minimum pulse width can pass although the bit captured at the pulse's first edge never
+       reaches Q, for example when only the second edge's bit is checked or both edges take the
+       same bit.
+     - Nothing was run. The characteriser and the duty bench are not built yet, so this case
+       cannot be simulated today.
+     - Capture is defined once for the pulse-width search and the duty bench. Consecutive edges
+       take opposite bits in both senses, and Q must reach within 10% of the rail for each bit
+       at the stated load.
