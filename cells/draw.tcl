@@ -1,20 +1,24 @@
 # Magic batch driver: paints CELL from its layout script and sizes, writes GDS and LEF.
 # Run from the repository root: CELL=name magic -dnull -noconsole -rcfile RC cells/draw.tcl
+# SIZES=file paints from another sizes file, for tests.
 
 proc draw_main {} {
     set cell $::env(CELL)
     set sizes_file views/sizes/$cell.tcl
+    if {[info exists ::env(SIZES)]} {
+        set sizes_file $::env(SIZES)
+    }
     set script cells/layout/$cell.tcl
     foreach file [list $sizes_file $script] {
         if {![file exists $file]} {
-            error "draw: $file is missing"
+            error "$file is missing"
         }
     }
 
     source cells/hd.tcl
     set sizes [dict create]
     if {[catch {source $sizes_file} message]} {
-        error "draw: $sizes_file does not read: $message"
+        error "$sizes_file does not read: $message"
     }
     set ::sizes $sizes
 

@@ -28,6 +28,8 @@ namespace eval hd {
         nfet_max      0.65 \
         pfet_max      1.00 \
         nfet_narrow   0.42 \
+        pc_ndiff      0.19 \
+        pc_pdiff      0.235 \
         gate_length   0.15 \
         poly_endcap   0.13 \
         licon         0.17 \
@@ -109,6 +111,9 @@ proc hd::contact_squares {row w} {
             lappend squares [list [hd::snap [expr {$top - $size}]] [hd::snap $top]]
             set top [expr {$top - $pitch}]
         }
+    }
+    if {$w < [hd::get [dict get {n nfet_min p pfet_min} $row]] - 1e-9} {
+        error "hd: a $row device of width $w um is under the template minimum"
     }
     if {[llength $squares] == 0} {
         error "hd: a $row device of width $w um has no room for a contact"
@@ -340,8 +345,27 @@ proc hd::rail_slot {x wn wp} {
     hd::supply_contact p $x $wp
 }
 
+# A poly contact at y must clear the diffusion of its own gate. Sizes that the
+# column cannot take stop the script here rather than in DRC.
+proc hd::check_pc {row w y} {
+    set half [expr {[hd::get licon] / 2.0}]
+    lassign [hd::diff_span $row $w] y0 y1
+    if {$row eq "n"} {
+        set space [expr {$y - $half - $y1}]
+        set need [hd::get pc_ndiff]
+    } else {
+        set space [expr {$y0 - $y - $half}]
+        set need [hd::get pc_pdiff]
+    }
+    if {$space < $need - 1e-9} {
+        error "hd: a $row device of width $w um leaves [format %.3f $space] um to the poly contact at y = $y, under the [format %.3f $need] um rule"
+    }
+}
+
 # Unsplit gate: one poly from the n endcap to the p endcap, contacted at y
 proc hd::gate_column {x xl xr wn wp y} {
+    hd::check_pc n $wn $y
+    hd::check_pc p $wp $y
     hd::device n $x $wn $xl $xr $y
     hd::device p $x $wp $xl $xr $y
     hd::pc $x $y
@@ -349,6 +373,8 @@ proc hd::gate_column {x xl xr wn wp y} {
 
 # Split gate: the p gate is contacted high and the n gate low
 proc hd::split_column {x xl xr wn wp y_high y_low} {
+    hd::check_pc n $wn $y_low
+    hd::check_pc p $wp $y_high
     set reach [expr {[hd::get licon] / 2.0 + [hd::get li_licon]}]
     hd::device n $x $wn $xl $xr [expr {$y_low + $reach}]
     hd::device p $x $wp $xl $xr [expr {$y_high - $reach}]

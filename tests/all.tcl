@@ -6,6 +6,7 @@ package require tcltest 2.5
 set ::all_here [file dirname [file normalize [info script]]]
 set ::all_log [file join [pwd] build tests.out]
 file mkdir [file dirname $::all_log]
+file delete $::all_log
 
 tcltest::configure -testdir $::all_here -singleproc 1 -verbose {start pass fail error} \
     -outfile $::all_log {*}$argv

@@ -34,8 +34,26 @@ test hd-contacts-p-wide {two contacts in a 1 um pfet} {
     hd::contact_squares p 1.00
 } {{2.215 2.385} {1.875 2.045}}
 
-test hd-contacts-too-narrow {no room below 0.29 um} -body {
-    hd::contact_squares n 0.28
-} -returnCodes error -match glob -result {*no room for a contact*}
+
+
+test hd-pc-low-at-limit {a 0.36 um nfet clears a poly contact at 0.87 by exactly 0.19} -body {
+    hd::check_pc n 0.36 0.87
+} -result {}
+
+test hd-pc-low-just-past {one grid step wider no longer clears it} -body {
+    hd::check_pc n 0.365 0.87
+} -returnCodes error -match glob -result {*0.185 um to the poly contact*0.190 um rule*}
+
+test hd-pc-high-at-limit {a 0.42 um pfet clears a poly contact at 1.745 by exactly 0.235} -body {
+    hd::check_pc p 0.42 1.745
+} -result {}
+
+test hd-pc-high-just-past {one grid step wider no longer clears it} -body {
+    hd::check_pc p 0.425 1.745
+} -returnCodes error -match glob -result {*0.230 um to the poly contact*0.235 um rule*}
+
+test hd-under-minimum {a device under the template minimum is refused} -body {
+    hd::contact_squares n 0.355
+} -returnCodes error -match glob -result {*under the template minimum*}
 
 cleanupTests
