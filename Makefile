@@ -1,6 +1,6 @@
 # Zedet library build. `make` builds every view into build/, `make views` copies
-# the rebuilt LEF and schematics into views/ for commit, `make test` runs the
-# tcltest suites and signoff.
+# the rebuilt LEF, schematics and fits into views/ for commit, `make test` runs
+# the tcltest suites, the fit cross-check and signoff.
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -20,7 +20,7 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 .PHONY: all layouts schematics views test tcltest signoff pending clean
 .DELETE_ON_ERROR:
 
-all: layouts schematics
+all: layouts schematics fits
 
 layouts: $(GDS) $(LEF)
 schematics: $(SPICE)
@@ -34,22 +34,34 @@ build/spice/%.spice: views/sizes/%.tcl cells/schematic.tcl cells/hd.tcl $(wildca
 	@mkdir -p build/spice
 	tclsh cells/schematic.tcl $* cells/topology/$(topology_$*).tcl views/sizes/$*.tcl $@
 
-views: all
+# Netlists that signoff extracts, for our cells and the kit's
+build/extracted/zedet_%.spice: build/gds/zedet_%.gds views/spice/zedet_%.spice signoff/cells.toml
+	signoff extract signoff/cells.toml zedet_$*
+
+build/extracted/sky130_fd_sc_hd__%.spice:
+	signoff extract signoff/cells.toml sky130_fd_sc_hd__$*
+
+views: all ff
 	cp $(LEF) views/lef/
 	cp $(SPICE) views/spice/
+	cp build/fits/*.tcl views/fits/
 
 include le/le.mk
+include char/char.mk
 
+# Each part of `make test` prints its own wall time for CI.
 tcltest:
-	tclsh tests/all.tcl
+	@start=$$SECONDS; tclsh tests/all.tcl; status=$$?; echo "time tcltest: $$((SECONDS - start)) s"; exit $$status
 
 signoff: all
-	signoff run signoff/cells.toml
+	@start=$$SECONDS; signoff run signoff/cells.toml; status=$$?; echo "time signoff: $$((SECONDS - start)) s"; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: tcltest signoff
+# Every part runs even when an earlier one fails, and the target fails if any did.
+test: all
+	@status=0; for part in tcltest check-fits signoff; do $(MAKE) --no-print-directory $$part || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,44 @@
+# Command line of the fanout sweep: sweep, check and doc
+
+lappend auto_path [file dirname [file normalize [info script]]]
+package require zedet::char
+
+proc usage {} {
+    puts stderr "usage: tclsh char/main.tcl sweep --target NAME --gates CELLS CORNER ...\n\
+       tclsh char/main.tcl check --gates CELLS\n\
+       tclsh char/main.tcl doc"
+    exit 2
+}
+
+set arguments $argv
+set command [lindex $arguments 0]
+set arguments [lrange $arguments 1 end]
+set options [dict create --target "" --gates [zedet::char::gate_names]]
+while {[string match --* [lindex $arguments 0]]} {
+    set name [lindex $arguments 0]
+    if {![dict exists $options $name] || [llength $arguments] < 2} usage
+    dict set options $name [lindex $arguments 1]
+    set arguments [lrange $arguments 2 end]
+}
+
+set started [clock milliseconds]
+set failed [catch {
+    switch -- $command {
+        sweep {
+            if {[dict get $options --target] eq "" || [llength $arguments] == 0} usage
+            zedet::char::run_sweep [dict get $options --target] $arguments [dict get $options --gates]
+        }
+        check {
+            zedet::char::run_check [dict get $options --gates]
+        }
+        doc {
+            zedet::char::write_doc
+        }
+        default usage
+    }
+} message]
+if {$failed} {
+    puts stderr "char: $message"
+    exit 1
+}
+puts [format "char %s: %.1f s" $command [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -1,0 +1,1 @@
+package ifneeded zedet::char 0.1 [list source [file join $dir char.tcl]]
