@@ -8,11 +8,15 @@ CHAR := tclsh char/main.tcl
 
 .PHONY: fits ff check-fits fits-doc
 
+CHAR_SOURCES := $(wildcard char/*.tcl)
+
 # ss and tt in one ngspice session per cell
-fits: $(CHAR_NETLISTS)
+fits: build/fits/ss_125C_1v60.tcl build/fits/tt_027C_1v80.tcl
+build/fits/ss_125C_1v60.tcl build/fits/tt_027C_1v80.tcl &: $(CHAR_NETLISTS) $(CHAR_SOURCES)
 	$(CHAR) sweep --target fits --gates "$(GATES)" ss_125C_1v60 tt_027C_1v80
 
-ff: $(CHAR_NETLISTS)
+ff: build/fits/ff_n40C_1v95.tcl
+build/fits/ff_n40C_1v95.tcl: $(CHAR_NETLISTS) $(CHAR_SOURCES)
 	$(CHAR) sweep --target ff --gates "$(GATES)" ff_n40C_1v95
 
 # Reads the committed views/fits as they stand; it must never remake them,

@@ -30,8 +30,8 @@ show with a failing case. The plan was then changed for each finding. The full c
      - Both are library cells with Liberty and Verilog (legal pairs CLK and CLK_N, S and S_N, Y's
        capacitance with the driver off), and the block places one of each.
      - Both are drawn and listed in signoff/cells.toml, where drc, abutment, lvs, pex, lef,
-       original and rebuilt pass. Their Liberty, Verilog and the block are still open in
-       signoff/pending.
+       original and rebuilt pass, and both are fitted in views/fits. Their Liberty, Verilog and
+       the block are still open in signoff/pending.
    * - DR3
      - Behind an off minimum transmission gate with D opposite, a held 0 drifted 15 mV in 10 us
        and a held 1 still read 1.21 V after 1 ms at ss_125C_1v60. A copy with its feedback cut
@@ -73,15 +73,18 @@ show with a failing case. The plan was then changed for each finding. The full c
        flip-flop. The leaf gates are also fitted from CLK and S, and the sizer stops with an
        error when the clamped minimum breaks a pin limit.
      - The local clock inverter pair and input inverter in cells/topology/detff_tg.tcl, and the
-       sizer's pin-limit cases in tests/le.test (le-pin-exceeded, le-pin-met). Fits from CLK and
-       S: leaf-gate issue (not yet done).
+       sizer's pin-limit cases in tests/le.test (le-pin-exceeded, le-pin-met). clkinv_1 is fitted
+       from A and CLK and tgmux2i_1 from A0 and S in views/fits, each checked at h = 5 by
+       make check-fits.
    * - DR8
      - One ngspice process per table means at least 12 processes per flip-flop and corner, which
        is 84 to 118 s of model loading against a 90 s budget, and each point costs 0.3 s.
      - high
      - One process per cell and corner runs every table over fixed grids (5 x 5 delay, 3 clock
        slews for constraints, 10 halvings), about 350 transients or 2 core-minutes.
-     - The characteriser (not built yet).
+     - The fanout sweeps already run one ngspice process per cell for ss_125C_1v60 and
+       tt_027C_1v80 together (32 to 41 s each, make fits on 8 cores). The characteriser
+       itself is not built yet.
    * - DR9
      - The stages sum to 32 minutes on 8 cores but about 87 on 2, over the specification's 60,
        and the sign-off checks, benches and fault replays had no line in the budget.
