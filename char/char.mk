@@ -10,7 +10,7 @@ CHAR := tclsh char/main.tcl
 
 CHAR_SOURCES := $(wildcard char/*.tcl)
 
-# ss and tt in one ngspice session per cell
+# ss and tt as two circuits of one ngspice session, each with every gate
 fits: build/fits/ss_125C_1v60.tcl build/fits/tt_027C_1v80.tcl
 build/fits/ss_125C_1v60.tcl build/fits/tt_027C_1v80.tcl &: $(CHAR_NETLISTS) $(CHAR_SOURCES)
 	$(CHAR) sweep --target fits --gates "$(GATES)" ss_125C_1v60 tt_027C_1v80

@@ -1,10 +1,11 @@
 # Fanout sweep decks and their results
 #
-# Each gate pin is driven by a kit inv_1 fed by a ramp and loaded by h times
-# its own input capacitance, with one circuit per corner. The control script
-# measures that capacitance first, then alters every load and reruns the
-# transient for each h. Delays run from 50% of the pin to 50% of the output
-# and are named by the output edge.
+# Each gate pin has a bench of its own, driven by a kit inv_1 fed by a ramp
+# and loaded by h times the pin's input capacitance. Every bench of a run sits
+# in one circuit per corner, and the control script measures every input
+# capacitance first, then alters every load and runs one transient per h for
+# all benches together. Delays run from 50% of the pin to 50% of the output and
+# are named by the output edge.
 
 namespace eval ::zedet::char {
     # Edges of the pin under test are phase_ns apart. The measurement window
@@ -95,14 +96,18 @@ proc ::zedet::char::pwl {steps} {
     return "pwl([join $points { }])"
 }
 
-# One bench: ramp, shaping inv_1, ammeter, gate, load
+# One bench: supply, ramp, shaping inv_1, ammeter, gate, load
 proc ::zedet::char::bench {index record shaper_ports} {
     variable supply
     variable reference_gate
     set record [check_record $record]
     dict with record {}
     set b $index
-    set lines [list "* bench $b: $cell $pin"]
+    set rail vdd$b
+    set rails [dict map {port node} $supply {
+        expr {$node eq "vdd" ? $rail : $node}
+    }]
+    set lines [list "* bench $b: $cell $pin" "Vdd$b $rail 0 {vdd}"]
 
     set steps [list [list 0 [expr {!$start}]]]
     set level [expr {!$start}]
@@ -117,8 +122,8 @@ proc ::zedet::char::bench {index record shaper_ports} {
     foreach port $shaper_ports {
         if {[dict exists $nodes $port]} {
             lappend shaper [dict get $nodes $port]
-        } elseif {[dict exists $supply $port]} {
-            lappend shaper [dict get $supply $port]
+        } elseif {[dict exists $rails $port]} {
+            lappend shaper [dict get $rails $port]
         } else {
             error "$reference_gate port $port has no connection in the shaping stage"
         }
@@ -136,15 +141,15 @@ proc ::zedet::char::bench {index record shaper_ports} {
             lappend connections i$b
         } elseif {$port eq $output} {
             lappend connections y$b
-        } elseif {[dict exists $supply $port]} {
-            lappend connections [dict get $supply $port]
+        } elseif {[dict exists $rails $port]} {
+            lappend connections [dict get $rails $port]
         } elseif {[dict exists $side $port]} {
             set level [dict get $side $port]
             if {$level eq "!"} {
                 set node s${b}_$port
-                lappend lines "E${b}_$port $node 0 vdd i$b 1"
+                lappend lines "E${b}_$port $node 0 $rail i$b 1"
             } elseif {[llength $level] == 1} {
-                set node [expr {$level ? "vdd" : 0}]
+                set node [expr {$level ? $rail : 0}]
             } else {
                 set node s${b}_$port
                 set steps {}
@@ -188,7 +193,7 @@ proc ::zedet::char::circuit {corner_name records purpose folder} {
         subckt_ports $path $cell
         lappend lines ".include [relative_path $folder $path]"
     }
-    lappend lines ".temp $temp" ".param vdd=$vdd" "Vdd vdd 0 {vdd}"
+    lappend lines ".temp $temp" ".param vdd=$vdd"
 
     set shaper_ports [subckt_ports [netlist_path $reference_gate] $reference_gate]
     set index 0
@@ -200,7 +205,8 @@ proc ::zedet::char::circuit {corner_name records purpose folder} {
     return [join $lines \n]\n
 }
 
-# Control lines for one corner: input capacitance, then one run per fanout
+# Control lines for one corner: input capacitance, then one run per fanout.
+# A step line goes ahead of each part, so an error in the log can be placed.
 proc ::zedet::char::control {corner_name circuit_path records fanouts} {
     set vdd [corner_get $corner_name vdd]
     set half [expr {$vdd / 2.0}]
@@ -208,8 +214,9 @@ proc ::zedet::char::control {corner_name circuit_path records fanouts} {
     set stop [expr {[edge_time 4] + ([sweep_get after] + 0.05) * $phase}]
     set tran "tran [sweep_get step_ps]p [format_time $stop] 0 [sweep_get max_step_ps]p"
     set count [llength $records]
+    set labels [bench_labels $records]
 
-    set lines [list "source $circuit_path"]
+    set lines [list "echo \"zedet $corner_name step source\"" "source $circuit_path"]
     set probes {}
     for {set b 1} {$b <= $count} {incr b} {
         lappend probes v(i$b) v(y$b) v(q$b)
@@ -217,7 +224,8 @@ proc ::zedet::char::control {corner_name circuit_path records fanouts} {
     lappend lines "save [join $probes { }]"
 
     # input capacitance
-    lappend lines $tran "echo \"zedet $corner_name title \$curplottitle\""
+    lappend lines "echo \"zedet $corner_name step cin\"" $tran \
+        "echo \"zedet $corner_name title \$curplottitle\""
     for {set b 1} {$b <= $count} {incr b} {
         foreach edge {3 4} {
             set from [format_time [expr {[edge_time $edge] - [sweep_get before] * $phase}]]
@@ -227,11 +235,12 @@ proc ::zedet::char::control {corner_name circuit_path records fanouts} {
         }
         lappend lines "let cinv$b = (abs(q${b}e3 - q${b}s3) + abs(q${b}e4 - q${b}s4)) * 1e-15 / (2 * $vdd)"
         lappend lines "set cin$b = \"\$&cinv$b\""
-        lappend lines "echo \"zedet $corner_name $b cin \$cin$b\""
+        lappend lines "echo \"zedet $corner_name $b [lindex $labels $b-1] cin \$cin$b\""
     }
 
     # fanout runs
     foreach h $fanouts {
+        lappend lines "echo \"zedet $corner_name step h$h\""
         for {set b 1} {$b <= $count} {incr b} {
             lappend lines "let load$b = $h * \$cin$b" "alter cl$b = \$&load$b"
         }
@@ -249,7 +258,8 @@ proc ::zedet::char::control {corner_name circuit_path records fanouts} {
                     targ v(y$b) val=$half td=$window $out=1"
                 lappend lines "meas tran a$tag find v(y$b) at=$early"
                 lappend lines "meas tran z$tag find v(y$b) at=$late"
-                lappend lines "echo \"zedet $corner_name $b h$h $out \$&d$tag \$&a$tag \$&z$tag\""
+                lappend lines "echo \"zedet $corner_name $b [lindex $labels $b-1] h$h $out\
+                    \$&d$tag \$&a$tag \$&z$tag\""
             }
         }
     }
@@ -278,11 +288,23 @@ proc ::zedet::char::write_sweep {folder corners records fanouts purpose} {
     return $folder
 }
 
-# Results in a run log: corner -> bench index -> cin (F) and h -> edge -> delay (s)
+# Labels of the benches in deck order, as "cell pin"
+proc ::zedet::char::bench_labels {records} {
+    set labels {}
+    foreach record $records {
+        lappend labels "[dict get $record cell] [dict get $record pin]"
+    }
+    return $labels
+}
+
+# Results in a run log: corner -> bench index -> cin (F) and h -> edge -> delay (s).
+# Every line names its bench twice, by index and by cell and pin, and the two
+# must agree with the deck, so a line is never credited to another gate.
 proc ::zedet::char::sweep_results {log corners records fanouts} {
     set results {}
     set folder [file dirname $log]
-    foreach words [read_log $log] {
+    set labels [bench_labels $records]
+    foreach words [read_log $log $labels] {
         set corner_name [lindex $words 0]
         if {$corner_name ni $corners} {
             error "ngspice run in $folder: line for unknown corner \"[join $words]\""
@@ -291,6 +313,9 @@ proc ::zedet::char::sweep_results {log corners records fanouts} {
             if {![string equal -nocase [lindex $words end] $corner_name]} {
                 error "ngspice run in $folder: circuit \"[lrange $words 2 end]\" ran as $corner_name"
             }
+            if {[dict exists $results $corner_name title]} {
+                error "ngspice run in $folder: circuit $corner_name ran twice"
+            }
             dict set results $corner_name title 1
             continue
         }
@@ -298,23 +323,38 @@ proc ::zedet::char::sweep_results {log corners records fanouts} {
         if {![string is integer -strict $b] || $b < 1 || $b > [llength $records]} {
             error "ngspice run in $folder: unparsed line \"[join $words]\""
         }
-        if {[lindex $words 2] eq "cin" && [llength $words] == 4} {
-            set value [number [lindex $words 3] $folder $words]
+        set label [lrange $words 2 3]
+        set wanted [lindex $labels $b-1]
+        if {$label ne $wanted} {
+            error "ngspice run in $folder: bench $b of $corner_name reported as \"[join $label]\",\
+                but the deck placed $wanted there"
+        }
+        set name "$corner_name bench $b ($wanted)"
+        set rest [lrange $words 4 end]
+        if {[lindex $rest 0] eq "cin" && [llength $rest] == 2} {
+            set key cin
+            set value [number [lindex $rest 1] $folder $words]
             if {$value <= 0} {
-                error "ngspice run in $folder: input capacitance $value for bench $b"
+                error "ngspice run in $folder: input capacitance $value for $name"
             }
-            dict set results $corner_name $b cin $value
-        } elseif {[regexp {^h(\d+)$} [lindex $words 2] -> h] && [lindex $words 3] in {rise fall}
-                && [llength $words] == 7} {
-            set out [lindex $words 3]
-            lassign [lrange $words 4 6] delay before after
-            foreach name {delay before after} {
-                set $name [number [set $name] $folder $words]
+        } elseif {[regexp {^h(\d+)$} [lindex $rest 0] -> h] && [lindex $rest 1] in {rise fall}
+                && [llength $rest] == 5} {
+            if {$h ni $fanouts} {
+                error "ngspice run in $folder: line for h = $h, which the run does not sweep"
             }
-            dict set results $corner_name $b $h $out [list $delay $before $after]
+            set key [list $h [lindex $rest 1]]
+            lassign [lrange $rest 2 4] delay before after
+            foreach part {delay before after} {
+                set $part [number [set $part] $folder $words]
+            }
+            set value [list $delay $before $after]
         } else {
             error "ngspice run in $folder: unparsed line \"[join $words]\""
         }
+        if {[dict exists $results $corner_name $b {*}$key]} {
+            error "ngspice run in $folder: two lines for $name [join $key]"
+        }
+        dict set results $corner_name $b {*}$key $value
     }
 
     # completeness and settling

@@ -114,10 +114,14 @@ The sizer reads views/fits/CORNER.tcl, which fills the dict fits with
 tau_ps, p_inv and cin_inv_fF, and per gate pin with g, p, the worst residual
 in tau, cin_fF and the rise and fall fits.
 
-make fits sweeps ss_125C_1v60 and tt_027C_1v80 in one ngspice session per
-cell, with the two corners as two circuits sourced one after the other, and
-make ff sweeps ff_n40C_1v95 alone. Each session runs one thread in its own
-folder under build/char.
+make fits sweeps ss_125C_1v60 and tt_027C_1v80 in one ngspice session, with
+the two corners as two circuits sourced one after the other, and make ff
+sweeps ff_n40C_1v95 in a session of its own. Each circuit contains the bench
+of every gate pin, with its own driver, supplies and load. The control script
+measures every input capacitance, then alters every load and runs one
+transient per h for all benches together. Benches in one circuit share its
+time steps, so a sweep of fewer gates (GATES set) gives slightly different
+figures. Each session runs one thread in its own folder under build/char.
     }]] \n]
 
     foreach corner_name [dict keys $corner] {
@@ -143,12 +147,13 @@ folder under build/char.
     # h = 5 check
     lappend lines "" "Check at h = $h" "---------------" ""
     lappend lines {*}[split [string trim [subst -nocommands {
-make check-fits writes a fresh deck for every gate pin at each corner, with
-its own input capacitance run and a load of $h times that capacitance, and
-compares the delays with tau (g h + p) from views/fits. The mean, rise and
-fall must each agree within $delay_pct% of the direct delay, and the fresh input
-capacitance within $cin_pct% of the fitted one. A fits file that fails to read,
-or lacks a gate pin being checked, fails the check.
+make check-fits runs a fresh ngspice session per corner, apart from the
+sweep, with the bench of every gate pin in one circuit. It repeats the input
+capacitance run, loads each pin with $h times that capacitance, and compares
+the delays with tau (g h + p) from views/fits. The mean, rise and fall must
+each agree within $delay_pct% of the direct delay, and the fresh input
+capacitance within $cin_pct% of the fitted one. A fits file that fails to
+read, or lacks a gate pin being checked, fails the check.
     }]] \n]
     set rows {}
     set swap_missed {}

@@ -27,7 +27,7 @@ proc ::zedet::char::require_netlists {cells} {
     }
 }
 
-proc ::zedet::char::run_or_fail {folders} {
+proc ::zedet::char::run_or_fail {folders {labels {}}} {
     set done [run_pool $folders]
     foreach folder $folders {
         set seconds [dict get $done $folder seconds]
@@ -37,7 +37,7 @@ proc ::zedet::char::run_or_fail {folders} {
         set status [dict get $done $folder status]
         if {$status ne "ok"} {
             set log [file join $folder ngspice.log]
-            if {[catch {read_log $log} message]} {
+            if {[catch {read_log $log $labels} message]} {
                 error "$message ($status, see $log)"
             }
             error "ngspice run in $folder failed: $status (see $log)"
@@ -46,10 +46,10 @@ proc ::zedet::char::run_or_fail {folders} {
     return $done
 }
 
-# Sweep the cells at the corners and write the fits of each corner. Every
-# cell gets its own ngspice session, which holds each corner as a circuit of
-# its own. We keep one cell per session, whatever the processor count, so a
-# fit never depends on which other benches shared its timestep.
+# Sweep the cells at the corners and write the fits of each corner. The whole
+# sweep is one ngspice session holding one circuit per corner, with a bench for
+# every gate pin. Benches that share a circuit share its time steps, so a run
+# with GATES set gives slightly different figures from a run of the full table.
 proc ::zedet::char::run_sweep {target corners cells} {
     variable run_root
     variable fits_build
@@ -58,33 +58,27 @@ proc ::zedet::char::run_sweep {target corners cells} {
     require_netlists $cells
     foreach corner_name $corners { corner_get $corner_name vdd }
     set fanouts [sweep_get fanouts]
+    set records [records_of $cells]
 
-    set folders {}
-    foreach cell $cells {
-        set folder [file join $run_root $target $cell]
-        write_sweep $folder $corners [records_of [list $cell]] $fanouts fanout
-        lappend folders $folder
-    }
-    run_or_fail $folders
+    set folder [file join $run_root $target]
+    write_sweep $folder $corners $records $fanouts fanout
+    run_or_fail [list $folder] [bench_labels $records]
 
     set measured [dict create]
-    foreach cell $cells folder $folders {
-        set records [records_of [list $cell]]
-        set results [sweep_results [file join $folder ngspice.log] $corners $records $fanouts]
-        foreach corner_name $corners {
-            set index 0
-            foreach record $records {
-                incr index
-                set delays {}
-                foreach h $fanouts {
-                    dict set delays $h [dict get $results $corner_name $index $h]
-                }
-                dict lappend measured $corner_name [dict create \
-                    cell $cell \
-                    pin [dict get $record pin] \
-                    cin [dict get $results $corner_name $index cin] \
-                    delays $delays]
+    set results [sweep_results [file join $folder ngspice.log] $corners $records $fanouts]
+    foreach corner_name $corners {
+        set index 0
+        foreach record $records {
+            incr index
+            set delays {}
+            foreach h $fanouts {
+                dict set delays $h [dict get $results $corner_name $index $h]
             }
+            dict lappend measured $corner_name [dict create \
+                cell [dict get $record cell] \
+                pin [dict get $record pin] \
+                cin [dict get $results $corner_name $index cin] \
+                delays $delays]
         }
     }
 
@@ -123,7 +117,8 @@ proc ::zedet::char::compare {direct expected limit} {
         pass [expr {abs($error) <= $limit}]]
 }
 
-# Direct runs at the check fanout against every corner's fits file
+# Direct runs at the check fanout against every corner's fits file, one
+# session per corner with every gate pin's bench in its circuit
 proc ::zedet::char::run_check {cells} {
     variable run_root
     variable fits_views
@@ -155,7 +150,7 @@ proc ::zedet::char::run_check {cells} {
         write_sweep $folder [list $corner_name] $records [list $h] check
         lappend folders $folder
     }
-    run_or_fail $folders
+    run_or_fail $folders [bench_labels $records]
 
     set failures 0
     set rows 0

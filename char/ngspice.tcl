@@ -90,8 +90,47 @@ proc ::zedet::char::pool_read {channel log folder started} {
     pool_fill
 }
 
-# The zedet lines of a finished run, as lists of words
-proc ::zedet::char::read_log {path} {
+# Bench index named in an ngspice message, by measure, vector, device or
+# node name, or "" when the message names none
+proc ::zedet::char::bench_in_message {line} {
+    set patterns {
+        {(?i)\m(?:[daz](\d+)[rf]|q(\d+)[se][34]|cinv?(\d+)|load(\d+)|cl(\d+))\M}
+        {(?i)\mnode\s+"?(?:xs?(\d+)\.|(?:vdd|[rpiyq])(\d+)\M|s(\d+)_)}
+    }
+    foreach pattern $patterns {
+        set groups [lrange [regexp -inline $pattern $line] 1 end]
+        foreach group $groups {
+            if {$group ne ""} { return $group }
+        }
+    }
+    return ""
+}
+
+# Where a fatal line fell: the corner and step of the last step line, and the
+# bench the message names
+proc ::zedet::char::fatal_place {step line labels} {
+    set place {}
+    if {[llength $step] == 2} {
+        lassign $step corner_name part
+        if {$part eq "source"} {
+            lappend place "sourcing $corner_name"
+        } elseif {$part eq "cin"} {
+            lappend place "$corner_name input capacitance run"
+        } elseif {[regexp {^h(\d+)$} $part -> h]} {
+            lappend place "$corner_name run at h = $h"
+        }
+    }
+    set b [bench_in_message $line]
+    if {$b ne "" && $b >= 1 && $b <= [llength $labels]} {
+        lappend place "bench $b [lindex $labels $b-1]"
+    }
+    if {[llength $place] == 0} { return "" }
+    return " ([join $place {, }])"
+}
+
+# The zedet lines of a finished run, as lists of words. Labels name the
+# benches in deck order ("cell pin"), so that a fatal message can name its gate.
+proc ::zedet::char::read_log {path {labels {}}} {
     variable fatal
     set folder [file dirname $path]
     if {![file exists $path]} {
@@ -106,10 +145,11 @@ proc ::zedet::char::read_log {path} {
 
     set lines {}
     set ended 0
+    set step {}
     foreach line [split $text \n] {
         foreach pattern $fatal {
             if {[regexp $pattern $line]} {
-                error "ngspice run in $folder failed: [string trim $line]"
+                error "ngspice run in $folder failed: [string trim $line][fatal_place $step $line $labels]"
             }
         }
         if {![regexp {^zedet\s} $line]} continue
@@ -118,6 +158,8 @@ proc ::zedet::char::read_log {path} {
         }
         if {[string trim $line] eq "zedet end"} {
             set ended 1
+        } elseif {[lindex $line 2] eq "step" && [llength $line] == 4} {
+            set step [list [lindex $line 1] [lindex $line 3]]
         } else {
             lappend lines [lrange $line 1 end]
         }

@@ -82,9 +82,9 @@ show with a failing case. The plan was then changed for each finding. The full c
      - high
      - One process per cell and corner runs every table over fixed grids (5 x 5 delay, 3 clock
        slews for constraints, 10 halvings), about 350 transients or 2 core-minutes.
-     - The fanout sweeps already run one ngspice process per cell for ss_125C_1v60 and
-       tt_027C_1v80 together (32 to 41 s each, make fits on 8 cores). The characteriser
-       itself is not built yet.
+     - The fanout sweep already follows it: make fits runs every gate at ss_125C_1v60 and
+       tt_027C_1v80 in one ngspice process with one circuit per corner (60 to 79 s on 8 cores),
+       and make ff one process for ff_n40C_1v95. The characteriser itself is not built yet.
    * - DR9
      - The stages sum to 32 minutes on 8 cores but about 87 on 2, over the specification's 60,
        and the sign-off checks, benches and fault replays had no line in the budget.

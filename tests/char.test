@@ -72,6 +72,40 @@ proc read_text {path} {
     return $text
 }
 
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The shared case: benches of inv_1, nand2_1 and nor2_1 in one circuit per
+# corner, ss then tt, at h = 1 to 3
+proc shared_records {} {
+    zedet::char::records_of {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}
+}
+
+proc shared_text {} {
+    read_text [file join $::cases shared ngspice.log]
+}
+
+proc shared_parse {name text} {
+    set path [file join $::work $name ngspice.log]
+    write_text $path $text
+    zedet::char::sweep_results $path {ss_125C_1v60 tt_027C_1v80} [shared_records] {1 2 3}
+}
+
+# The shared log with one exact line replaced, inserted after or deleted
+proc shared_edit {name old new} {
+    set text [shared_text]
+    set at [string first $old\n $text]
+    if {$at < 0 || [string first $old\n $text [expr {$at + 1}]] >= 0} {
+        error "test edit: \"$old\" is not exactly one line of the shared case"
+    }
+    set end [expr {$at + [string length $old] - 1}]
+    shared_parse $name [string replace $text $at $end $new]
+}
+
 set saved_netlists $zedet::char::netlist_folder
 set work [makeDirectory char_work]
 
@@ -202,7 +236,7 @@ test char-log-garbled {a garbled measurement fails} -body {
 
 test char-log-short {a measurement line missing a value fails} -body {
     parse_case short
-} -returnCodes error -match glob -result {*unparsed line "tt_027C_1v80 1 h2 fall 1.8 1.42209E-08"*}
+} -returnCodes error -match glob -result {*unparsed line "tt_027C_1v80 1 sky130_fd_sc_hd__inv_1 A h2 fall 1.8 1.42209E-08"*}
 
 test char-log-unfinished {a run that stops before its last command fails} -body {
     parse_case unfinished
@@ -235,6 +269,132 @@ test char-log-settled-edge {an output 0.005 V inside the settle band passes} -bo
 test char-log-floating {a floating output coupled past its rail still counts as low} -body {
     dict get [parse_case floating] tt_027C_1v80 1 1 rise
 } -result 4.61886e-11
+
+# Logs of a shared circuit: a failure in one bench of one circuit
+
+test char-shared-good {each bench's lines are credited to its own corner and gate} -body {
+    set results [shared_parse shared_good [shared_text]]
+    list [dict get $results tt_027C_1v80 2 2 fall] [dict get $results ss_125C_1v60 2 2 fall] \
+        [dict get $results tt_027C_1v80 3 cin] [dict get $results ss_125C_1v60 1 3 rise]
+} -result {6.07371e-11 1.00878e-10 2.44595e-15 1.12255e-10}
+
+test char-shared-meas-failed {a failed measure in bench 2 of tt names the corner, h and gate} -body {
+    shared_edit shared_meas "zedet tt_027C_1v80 step h2" \
+        "zedet tt_027C_1v80 step h2\nError: measure  d2f  (TRIG) : out of interval\n"
+} -returnCodes error -result "ngspice run in [file join $work shared_meas] failed: Error: measure  d2f \
+ (TRIG) : out of interval (tt_027C_1v80 run at h = 2, bench 2 sky130_fd_sc_hd__nand2_1 A)"
+
+test char-shared-no-variable {a measure value that was never made names its bench} -body {
+    shared_edit shared_variable "zedet ss_125C_1v60 step h3" \
+        "zedet ss_125C_1v60 step h3\nError: &z3r: no such variable.\n"
+} -returnCodes error -match glob \
+    -result {*failed: Error: &z3r: no such variable. (ss_125C_1v60 run at h = 3, bench 3 sky130_fd_sc_hd__nor2_1 A)}
+
+test char-shared-timestep {Timestep too small in one bench's node names that bench} -body {
+    shared_edit shared_timestep "zedet ss_125C_1v60 step h1" "zedet ss_125C_1v60 step h1\ndoAnalyses:\
+        TRAN:  Timestep too small; time = 1.60012e-08, timestep = 1.25e-22: trouble with node \"x3.xn\"\n"
+} -returnCodes error -match glob \
+    -result {*Timestep too small*"x3.xn" (ss_125C_1v60 run at h = 1, bench 3 sky130_fd_sc_hd__nor2_1 A)}
+
+test char-shared-cin-run {an error in the input capacitance run names that run} -body {
+    shared_edit shared_cin "zedet tt_027C_1v80 step cin" \
+        "zedet tt_027C_1v80 step cin\nError: measure  q1s3  : out of interval\n"
+} -returnCodes error -match glob \
+    -result {*(tt_027C_1v80 input capacitance run, bench 1 sky130_fd_sc_hd__inv_1 A)}
+
+test char-shared-source {an error while sourcing names the circuit and no bench} -body {
+    shared_edit shared_source "zedet tt_027C_1v80 step source" \
+        "zedet tt_027C_1v80 step source\nError: unknown subckt: x2 i2 0 vdd2 y2 sky130_fd_sc_hd__nand2_1\n"
+} -returnCodes error -match glob -result {*unknown subckt*(sourcing tt_027C_1v80)}
+
+test char-shared-bench-past-deck {a message naming a bench the deck does not have names none} -body {
+    shared_edit shared_past "zedet tt_027C_1v80 step h2" \
+        "zedet tt_027C_1v80 step h2\nError: measure  d9f  (TRIG) : out of interval\n"
+} -returnCodes error -match glob -result {*out of interval (tt_027C_1v80 run at h = 2)}
+
+test char-shared-missing-value {a value missing in bench 3 of tt fails on that line} -body {
+    shared_edit shared_value \
+        "zedet tt_027C_1v80 3 sky130_fd_sc_hd__nor2_1 A h1 rise 9.85068E-11 1.68129E-05 1.8" \
+        "zedet tt_027C_1v80 3 sky130_fd_sc_hd__nor2_1 A h1 rise  1.68129E-05 1.8"
+} -returnCodes error -match glob \
+    -result {*unparsed line "tt_027C_1v80 3 sky130_fd_sc_hd__nor2_1 A h1 rise 1.68129E-05 1.8"}
+
+test char-shared-missing-line {a lost line of bench 2 at ss names the gate and h} -body {
+    shared_edit shared_line \
+        "zedet ss_125C_1v60 2 sky130_fd_sc_hd__nand2_1 A h3 fall 1.23997E-10 1.6 6.68198E-08" ""
+} -returnCodes error -match glob -result {*no fall delay for ss_125C_1v60 sky130_fd_sc_hd__nand2_1 A at h = 3}
+
+test char-shared-missing-cin {a lost input capacitance of bench 1 at tt fails} -body {
+    shared_edit shared_cin_line "zedet tt_027C_1v80 1 sky130_fd_sc_hd__inv_1 A cin 2.42485E-15" ""
+} -returnCodes error -match glob -result {*no input capacitance for tt_027C_1v80 sky130_fd_sc_hd__inv_1 A}
+
+test char-shared-wrong-bench {a line whose gate is not the deck's bench fails} -body {
+    shared_edit shared_bench "zedet tt_027C_1v80 2 sky130_fd_sc_hd__nand2_1 A cin 2.48544E-15" \
+        "zedet tt_027C_1v80 2 sky130_fd_sc_hd__nor2_1 A cin 2.48544E-15"
+} -returnCodes error -match glob -result {*bench 2 of tt_027C_1v80 reported as "sky130_fd_sc_hd__nor2_1 A",\
+ but the deck placed sky130_fd_sc_hd__nand2_1 A there}
+
+test char-shared-wrong-pin {a line with the right gate but another pin fails} -body {
+    shared_edit shared_pin "zedet ss_125C_1v60 1 sky130_fd_sc_hd__inv_1 A h2 rise 8.84262E-11 4.12491E-08 1.6" \
+        "zedet ss_125C_1v60 1 sky130_fd_sc_hd__inv_1 B h2 rise 8.84262E-11 4.12491E-08 1.6"
+} -returnCodes error -match glob -result {*bench 1 of ss_125C_1v60 reported as "sky130_fd_sc_hd__inv_1 B"*}
+
+test char-shared-extra-bench {a line for a bench past the deck fails} -body {
+    shared_edit shared_extra "zedet ss_125C_1v60 3 sky130_fd_sc_hd__nor2_1 A cin 2.41858E-15" \
+        "zedet ss_125C_1v60 3 sky130_fd_sc_hd__nor2_1 A cin 2.41858E-15\nzedet ss_125C_1v60 4 sky130_fd_sc_hd__nor2_1 A cin 2.41858E-15"
+} -returnCodes error -match glob -result {*unparsed line "ss_125C_1v60 4 sky130_fd_sc_hd__nor2_1 A cin 2.41858E-15"}
+
+test char-shared-duplicate {two lines for one bench, h and edge fail} -body {
+    set line "zedet tt_027C_1v80 1 sky130_fd_sc_hd__inv_1 A h2 rise 6.46909E-11 4.65925E-09 1.8"
+    shared_edit shared_duplicate $line "$line\n$line"
+} -returnCodes error -match glob -result {*two lines for tt_027C_1v80 bench 1 (sky130_fd_sc_hd__inv_1 A) 2 rise}
+
+test char-shared-extra-fanout {a line for a fanout the run does not sweep fails} -body {
+    shared_edit shared_fanout "zedet tt_027C_1v80 1 sky130_fd_sc_hd__inv_1 A h3 rise 8.2903E-11 4.65925E-09 1.8" \
+        "zedet tt_027C_1v80 1 sky130_fd_sc_hd__inv_1 A h4 rise 8.2903E-11 4.65925E-09 1.8"
+} -returnCodes error -match glob -result {*line for h = 4, which the run does not sweep}
+
+test char-shared-unsettled {an unsettled output in bench 2 at ss names that gate} -body {
+    shared_edit shared_unsettled \
+        "zedet ss_125C_1v60 2 sky130_fd_sc_hd__nand2_1 A h2 rise 9.55477E-11 6.67657E-08 1.6" \
+        "zedet ss_125C_1v60 2 sky130_fd_sc_hd__nand2_1 A h2 rise 9.55477E-11 6.67657E-08 1.43"
+} -returnCodes error -match glob \
+    -result {*ss_125C_1v60 sky130_fd_sc_hd__nand2_1 A at h = 2, output rise went from 0.000 V to 1.430 V, not rail to rail}
+
+test char-shared-wrong-circuit {a second circuit that ran as the first fails} -body {
+    shared_edit shared_circuit "zedet tt_027C_1v80 title zedet fanout tt_027c_1v80" \
+        "zedet tt_027C_1v80 title zedet fanout ss_125c_1v60"
+} -returnCodes error -match glob -result {*circuit "zedet fanout ss_125c_1v60" ran as tt_027C_1v80}
+
+test char-shared-circuit-twice {the first circuit sourced twice fails} -body {
+    shared_edit shared_twice "zedet tt_027C_1v80 title zedet fanout tt_027c_1v80" \
+        "zedet ss_125C_1v60 title zedet fanout ss_125c_1v60"
+} -returnCodes error -match glob -result {*circuit ss_125C_1v60 ran twice}
+
+test char-shared-second-missing {a log that ends after the first circuit fails on the second} -body {
+    set text [shared_text]
+    set from [string first "zedet tt_027C_1v80 step source" $text]
+    set to [string first "zedet end" $text]
+    shared_parse shared_second [string replace $text $from [expr {$to - 1}]]
+} -returnCodes error -match glob -result {*no results for tt_027C_1v80}
+
+test char-message-bench {measure, vector, device and node names give their bench} -body {
+    lmap line {
+        {Error: measure  d12r  (TRIG) : out of interval}
+        {Error: measure  q3e4  : out of interval}
+        {Error: &a5f: no such variable.}
+        {Error: cinv2: no such vector}
+        {Error: no such device cl7}
+        {trouble with node "x2.xp"}
+        {trouble with node "xs4.x0"}
+        {trouble with node "y6"}
+        {trouble with node "vdd7"}
+        {trouble with node "s1_clk_n"}
+        {Note: Simulation executed from .control section}
+        {Error: measure  d1r trouble with node "y3"}
+        {trouble with node "y3" Error: measure  d1r}
+    } {zedet::char::bench_in_message $line}
+} -result {12 3 5 2 7 2 4 6 7 1 {} 1 1}
 
 # Gate records
 
@@ -330,7 +490,7 @@ test char-deck-clock-bench {CLK_N is the exact complement and A moves only while
         [regexp -inline -line {^X2 .*$} $bench]
 } -cleanup {
     set zedet::char::netlist_folder $saved_netlists
-} -result {{{E2_CLK_N s2_CLK_N 0 vdd i2 1}} {{V2_A s2_A 0 pwl(0 {vdd} 5.95n {vdd} 6.05n 0 13.95n 0 14.05n {vdd})}} {{X2 s2_A i2 s2_CLK_N 0 0 vdd vdd y2 zedet_sc_hd__clkinv_1}}}
+} -result {{{E2_CLK_N s2_CLK_N 0 vdd2 i2 1}} {{V2_A s2_A 0 pwl(0 {vdd} 5.95n {vdd} 6.05n 0 13.95n 0 14.05n {vdd})}} {{X2 s2_A i2 s2_CLK_N 0 0 vdd2 vdd2 y2 zedet_sc_hd__clkinv_1}}}
 
 test char-deck-mux-bench {the mux select bench holds A0 high, A1 low and drives S_N as !S} -setup {
     set zedet::char::netlist_folder [port_netlists [file join $work ports]]
@@ -340,7 +500,7 @@ test char-deck-mux-bench {the mux select bench holds A0 high, A1 low and drives 
     regexp -inline -line {^X1 .*$} $bench
 } -cleanup {
     set zedet::char::netlist_folder $saved_netlists
-} -result {{X1 vdd 0 i1 s1_S_N 0 0 vdd vdd y1 zedet_sc_hd__tgmux2i_1}}
+} -result {{X1 vdd1 0 i1 s1_S_N 0 0 vdd1 vdd1 y1 zedet_sc_hd__tgmux2i_1}}
 
 test char-deck-missing-netlist {a missing netlist is an error, never a skip} -setup {
     set zedet::char::netlist_folder [file join $work no_netlists]
@@ -358,6 +518,60 @@ test char-deck-unconnected-port {a port the record does not name fails} -setup {
 } -cleanup {
     set zedet::char::netlist_folder $saved_netlists
 } -returnCodes error -result {sky130_fd_sc_hd__nand2_1 port B has no connection in the record for pin A}
+
+test char-deck-shared-circuit {one circuit per corner holds every bench with its own driver, supply and load} -setup {
+    set zedet::char::netlist_folder [port_netlists [file join $work ports]]
+} -body {
+    set folder [file join $work deck_shared]
+    set records [zedet::char::records_of {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
+        zedet_sc_hd__clkinv_1 zedet_sc_hd__tgmux2i_1}]
+    zedet::char::write_sweep $folder {ss_125C_1v60 tt_027C_1v80} $records {1 2 3} fanout
+    set result [llength $records]
+    foreach corner_name {ss_125C_1v60 tt_027C_1v80} {
+        set text [read_text [file join $folder $corner_name.cir]]
+        set counts {}
+        foreach pattern {{^X\d+ } {^Xs\d+ } {^Vr\d+ } {^Vdd\d+ vdd\d+ 0 } {^Cl\d+ y\d+ 0 }} {
+            lappend counts [regexp -all -line $pattern $text]
+        }
+        lappend result $counts [lsort -unique [regexp -all -inline -line {^Vdd\d+ } $text]]
+    }
+    list {*}$result [llength [glob -directory $folder -tails *.cir]]
+} -cleanup {
+    set zedet::char::netlist_folder $saved_netlists
+} -result {6 {6 6 6 6 6} {{Vdd1 } {Vdd2 } {Vdd3 } {Vdd4 } {Vdd5 } {Vdd6 }}\
+ {6 6 6 6 6} {{Vdd1 } {Vdd2 } {Vdd3 } {Vdd4 } {Vdd5 } {Vdd6 }} 2}
+
+test char-deck-one-tran-per-h {every load is altered and one transient runs per h, ss before tt} -setup {
+    set zedet::char::netlist_folder [port_netlists [file join $work ports]]
+} -body {
+    set folder [file join $work deck_shared]
+    set records [zedet::char::records_of {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
+        zedet_sc_hd__clkinv_1 zedet_sc_hd__tgmux2i_1}]
+    zedet::char::write_sweep $folder {ss_125C_1v60 tt_027C_1v80} $records {1 2 3} fanout
+    set parts {}
+    set part {}
+    foreach line [split [read_text [file join $folder run.sp]] \n] {
+        if {[regexp {^echo "zedet (\S+) step (\S+)"$} $line -> corner_name step]} {
+            set part "$corner_name $step"
+            dict set parts $part {}
+        } elseif {$part ne ""} {
+            if {[regexp {^(tran|alter|source|meas) } $line -> word]} {
+                dict update parts $part counts { dict incr counts $word }
+            }
+        }
+    }
+    set result {}
+    dict for {part counts} $parts {
+        lappend result $part [lsort -stride 2 $counts]
+    }
+    set result
+} -cleanup {
+    set zedet::char::netlist_folder $saved_netlists
+} -result {{ss_125C_1v60 source} {source 1} {ss_125C_1v60 cin} {meas 24 tran 1}\
+ {ss_125C_1v60 h1} {alter 6 meas 36 tran 1} {ss_125C_1v60 h2} {alter 6 meas 36 tran 1}\
+ {ss_125C_1v60 h3} {alter 6 meas 36 tran 1} {tt_027C_1v80 source} {source 1}\
+ {tt_027C_1v80 cin} {meas 24 tran 1} {tt_027C_1v80 h1} {alter 6 meas 36 tran 1}\
+ {tt_027C_1v80 h2} {alter 6 meas 36 tran 1} {tt_027C_1v80 h3} {alter 6 meas 36 tran 1}}
 
 # Fits files and the h = 5 comparison
 
@@ -430,6 +644,79 @@ test char-doc-no-check {the report needs the check results} -setup {
 } -cleanup {
     set zedet::char::run_root $saved_root
 } -returnCodes error -match glob -result {missing check results*}
+
+# Session counts, with a stand-in ngspice that only logs where it ran
+
+proc fake_ngspice {folder} {
+    file mkdir $folder
+    set calls [file join $folder calls]
+    set script [file join $folder ngspice]
+    write_text $script "#!/bin/sh\npwd >> '$calls'\necho 'zedet end'\n"
+    file attributes $script -permissions 0755
+    return $calls
+}
+
+proc session_setup {name} {
+    set ::saved_path $::env(PATH)
+    set ::saved_root $zedet::char::run_root
+    set ::saved_build $zedet::char::fits_build
+    set ::saved_views $zedet::char::fits_views
+    set bin [file join $::work $name bin]
+    set ::calls [fake_ngspice $bin]
+    set ::env(PATH) $bin:$::env(PATH)
+    set zedet::char::run_root [file join $::work $name runs]
+    set zedet::char::fits_build [file join $::work $name fits]
+    set zedet::char::fits_views [file join $::here .. views fits]
+    set zedet::char::netlist_folder [port_netlists [file join $::work ports]]
+}
+
+proc session_cleanup {} {
+    set ::env(PATH) $::saved_path
+    set zedet::char::run_root $::saved_root
+    set zedet::char::fits_build $::saved_build
+    set zedet::char::fits_views $::saved_views
+    set zedet::char::netlist_folder $::saved_netlists
+}
+
+test char-session-fits {make fits runs every gate at ss and tt in one ngspice session} -setup {
+    session_setup session_fits
+} -body {
+    set failed [catch {zedet::char::run_sweep fits {ss_125C_1v60 tt_027C_1v80} \
+        {sky130_fd_sc_hd__nand2_1 zedet_sc_hd__clkinv_1 zedet_sc_hd__tgmux2i_1}} message]
+    set folders [split [string trim [read_text $::calls]] \n]
+    set folder [lindex $folders 0]
+    list $failed [string match {*no results for ss_125C_1v60} $message] \
+        [llength $folders] [file tail $folder] \
+        [lsort [glob -directory $folder -tails *.cir]] \
+        [regexp -all -line {^X\d+ } [read_text [file join $folder tt_027C_1v80.cir]]]
+} -cleanup {
+    session_cleanup
+} -result {1 1 1 fits {ss_125C_1v60.cir tt_027C_1v80.cir} 6}
+
+test char-session-ff {make ff runs every gate in one ngspice session with one circuit} -setup {
+    session_setup session_ff
+} -body {
+    catch {zedet::char::run_sweep ff ff_n40C_1v95 {sky130_fd_sc_hd__nand2_1 zedet_sc_hd__clkinv_1}}
+    set folders [split [string trim [read_text $::calls]] \n]
+    list [llength $folders] [file tail [lindex $folders 0]] \
+        [glob -directory [lindex $folders 0] -tails *.cir]
+} -cleanup {
+    session_cleanup
+} -result {1 ff ff_n40C_1v95.cir}
+
+test char-session-check {make check-fits runs one fresh session per corner} -setup {
+    session_setup session_check
+} -body {
+    set failed [catch {zedet::char::run_check {sky130_fd_sc_hd__nand2_1 zedet_sc_hd__clkinv_1}} message]
+    set folders [lsort [split [string trim [read_text $::calls]] \n]]
+    set circuits {}
+    foreach folder $folders {
+        lappend circuits [glob -directory $folder -tails *.cir]
+    }
+    list $failed [string match {*no results for *} $message] [llength $folders] $circuits
+} -cleanup {
+    session_cleanup
+} -result {1 1 3 {ff_n40C_1v95.cir ss_125C_1v60.cir tt_027C_1v80.cir}}
 
 # One real ngspice run: the clock and select sequences on stand-in cells
 
