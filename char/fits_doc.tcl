@@ -5,19 +5,7 @@ namespace eval ::zedet::char {
 }
 
 proc ::zedet::char::read_check {path} {
-    if {![file exists $path]} {
-        error "missing check results $path (make check-fits writes them)"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set reader [interp create -safe]
-    set failed [catch {$reader eval $text; $reader eval {set check}} check]
-    interp delete $reader
-    if {$failed} {
-        error "check results $path cannot be read: $check"
-    }
-    return $check
+    return [read_dict_file $path check "check results" " (make check-fits writes them)"]
 }
 
 # The make command named on the first line of a fits file

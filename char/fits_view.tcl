@@ -28,24 +28,29 @@ proc ::zedet::char::write_fits {path fits header} {
     close $channel
 }
 
-# The dict of a fits file, read in a safe interpreter
-proc ::zedet::char::read_fits {path} {
+# The dict that a generated Tcl file fills, read in a safe interpreter
+proc ::zedet::char::read_dict_file {path name what missing} {
     if {![file exists $path]} {
-        error "missing fits file $path"
+        error "missing $what $path$missing"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
     set reader [interp create -safe]
     set failed [catch {
-        $reader eval {set fits {}}
         $reader eval $text
-        $reader eval {set fits}
-    } fits]
+        $reader eval [list set $name]
+    } value]
     interp delete $reader
     if {$failed} {
-        error "fits file $path cannot be read: $fits"
+        error "$what $path cannot be read: $value"
     }
+    return $value
+}
+
+# The dict of a fits file
+proc ::zedet::char::read_fits {path} {
+    set fits [read_dict_file $path fits "fits file" ""]
 
     foreach key {corner tau_ps p_inv cin_inv_fF gate} {
         if {![dict exists $fits $key]} {
