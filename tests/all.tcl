@@ -5,6 +5,9 @@ package require tcltest 2.5
 
 set ::all_here [file dirname [file normalize [info script]]]
 set ::all_log [file join [pwd] build tests.out]
+if {[info exists ::env(ZEDET_TEST_LOG)]} {
+    set ::all_log $::env(ZEDET_TEST_LOG)
+}
 file mkdir [file dirname $::all_log]
 file delete $::all_log
 
@@ -43,9 +46,14 @@ foreach name $listed {
 }
 foreach name $missed { puts "listed miss: $name" }
 foreach name $unlisted { puts "FAILED: $name" }
-if {[regexp -line {^Test files exiting with errors:} $text] || [regexp {Error in \S+\.test} $text]} {
+if {[regexp -line {^Test files exiting with errors:} $text] || [regexp -line {^Test file error:} $text]
+        || [regexp {Error in \S+\.test} $text]} {
     puts "a test file stopped with an error"
     lappend unlisted file-error
+}
+if {$passed + [llength $failed] == 0} {
+    puts "no test case ran"
+    lappend unlisted no-tests
 }
 puts "tcltest: $passed passed, [llength $failed] failed"
 exit [expr {[llength $unlisted] > 0}]
