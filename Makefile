@@ -26,7 +26,7 @@ all: layouts schematics sizes fits ff lib verilog kit-lib
 layouts: $(GDS) $(LEF)
 schematics: $(SPICE)
 
-build/gds/%.gds build/lef/%.lef: cells/layout/%.tcl views/sizes/%.tcl cells/hd.tcl cells/draw.tcl
+build/gds/%.gds build/lef/%.lef: cells/layout/%.tcl views/sizes/%.tcl cells/hd.tcl cells/chain.tcl cells/draw.tcl
 	@mkdir -p build/mag build/gds build/lef
 	CELL=$* $(MAGIC) cells/draw.tcl > build/mag/$*.log 2>&1 || { tail -n 30 build/mag/$*.log; exit 1; }
 	@grep 'Magic DRC errors' build/mag/$*.log

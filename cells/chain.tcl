@@ -1,0 +1,117 @@
+# Row chains for the flip-flop layouts: stages placed left to right from the sizes, on the met1
+# lines and wall taps that the cell script sets in ::line and ::wall_taps
+
+proc width {key} {
+    if {![dict exists $::sizes width $key]} {
+        error "hd: the sizes have no width for size key \"$key\""
+    }
+    return [dict get $::sizes width $key]
+}
+
+proc line {k} {
+    return [lindex $::line $k]
+}
+
+# Chain state, cleared each time a cell script sources this file
+set serial 0
+set last ""
+set walls [dict create]
+
+# Chain building. Every stage starts on the last slot when the nets agree and
+# after a diffusion break when they do not.
+
+proc slot {net short} {
+    set name s[incr ::serial]
+    if {$net eq "rail"} {
+        hd::col_slot $name VGND VPWR -short $short
+    } else {
+        set taps [expr {[dict exists $::wall_taps $net] ? [dict get $::wall_taps $net] : {}}]
+        hd::col_slot $name $net $net -taps $taps
+        dict lappend ::walls $net $name
+    }
+    set ::last [list $name $net]
+    return $name
+}
+
+proc start {net short} {
+    if {[lindex $::last 1] eq $net} {
+        return [lindex $::last 0]
+    }
+    if {$::last ne ""} {
+        hd::col_break b[incr ::serial]
+    }
+    return [slot $net $short]
+}
+
+# Fingers of a device pair: {count_n width_n count_p width_p}
+proc pair {prefix key} {
+    lassign [hd::fingers nfet [width ${key}_n] ${prefix}_n] count_n width_n
+    lassign [hd::fingers pfet [width ${key}_p] ${prefix}_p] count_p width_p
+    return [list $count_n $width_n $count_p $width_p]
+}
+
+# Device of finger i in a row with count fingers over k columns, aligned to the
+# side where the diffusion must run on into the next stage
+proc finger {name net width i count k align} {
+    set first [expr {$align eq "left" ? 1 : $k - $count + 1}]
+    if {$i < $first || $i >= $first + $count} { return "" }
+    set suffix [expr {$count > 1 ? "_f[expr {$i - $first + 1}]" : ""}]
+    return [list $name$suffix $net $width]
+}
+
+# Inverter from net a to net b with its gate on net gate; returns the gate columns
+proc inverter {prefix key gate a b align short options} {
+    lassign [pair $prefix $key] count_n width_n count_p width_p
+    set k [expr {max($count_n, $count_p)}]
+    start $a $short
+    set columns {}
+    set nets [list $b $a]
+    for {set i 1} {$i <= $k} {incr i} {
+        set name ${prefix}.[incr ::serial]
+        hd::col_gate $name \
+            [finger ${prefix}_n $gate $width_n $i $count_n $k $align] \
+            [finger ${prefix}_p $gate $width_p $i $count_p $k $align] \
+            -bridge $prefix {*}$options
+        lappend columns $name
+        slot [lindex $nets [expr {($i - 1) % 2}]] $short
+    }
+    return $columns
+}
+
+# Pass-gate stage from net a to net b: n and p gates on different nets
+proc passgate {prefix key n_prefix n_gate p_prefix p_gate a b options} {
+    lassign [pair $prefix $key] count_n width_n count_p width_p
+    set k [expr {max($count_n, $count_p)}]
+    start $a 0
+    set columns {}
+    set nets [list $b $a]
+    for {set i 1} {$i <= $k} {incr i} {
+        lappend columns {*}[hd::col_tgate ${prefix}.[incr ::serial] \
+            [finger $n_prefix $n_gate $width_n $i $count_n $k left] \
+            [finger $p_prefix $p_gate $width_p $i $count_p $k left] {*}$options]
+        slot [lindex $nets [expr {($i - 1) % 2}]] 0
+    }
+    return $columns
+}
+
+# Finger width of a device that this floorplan draws in one finger only. A
+# second keeper or mux finger would need a seventh met1 line.
+proc single {name type key stage} {
+    lassign [hd::fingers $type [width $key] $name] count finger
+    if {$count > 1} {
+        error "hd: device $name ($key [width $key] um) is past the [hd::get ${type}_max] um single-finger\
+            limit; the $stage is drawn in one finger"
+    }
+    return $finger
+}
+
+# Heights of the SRB and SFB buses: clear of the forward inverter's contact
+# and its stub to the storage line
+proc bus_above {key want line_y} {
+    lassign [pair $key $key] count_n width_n count_p width_p
+    set low [hd::pc_low $width_n]
+    set high [hd::pc_high $width_p]
+    set pc [expr {min(max($want, $low), $high)}]
+    set top [expr {max($pc + 0.165, $line_y + 0.085)}]
+    return [hd::snap [expr {$top + 0.255}]]
+}
