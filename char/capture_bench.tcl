@@ -50,6 +50,36 @@ proc ::zedet::capture::pattern {} {
     return [concat [bench_get lead] [prbs7 [bench_get seed] [bench_get length]]]
 }
 
+# Level of D at every clock edge and the bit Q must hold after it, as
+# {levels expected}. A DETFF takes the pattern's bit at each edge. A rising-edge
+# flip-flop takes one pattern bit per period, and D moves to the next bit
+# between the rising and the falling edge, so at each falling edge D is
+# already the next bit while Q must keep the one taken at the rise.
+proc ::zedet::capture::schedule {edges} {
+    switch -- $edges {
+        {rise fall} {
+            set bits [pattern]
+            return [list $bits $bits]
+        }
+        {rise} {
+            set rising [concat [lindex [bench_get lead] 0] [prbs7 [bench_get seed] [bench_get length]]]
+            set levels {}
+            set expected {}
+            set count [llength $rising]
+            for {set index 0} {$index < $count} {incr index} {
+                set bit [lindex $rising $index]
+                set next [expr {$index + 1 < $count ? [lindex $rising $index+1] : $bit}]
+                lappend levels $bit $next
+                lappend expected $bit $bit
+            }
+            return [list $levels $expected]
+        }
+        default {
+            error "capture: capturing edges \"$edges\" are neither {rise fall} nor {rise}"
+        }
+    }
+}
+
 # Longest run of equal bits and the count of each kind of judged edge, keyed
 # by edge and by the new bit taken (0 or 1) or the bit kept
 proc ::zedet::capture::coverage {bits lead} {
@@ -156,8 +186,14 @@ proc ::zedet::capture::crossings {times levels vdd} {
 }
 
 # Figures of one run from its folder: the log must have ended, and CLK and D
-# at the cell's pins must be what the pattern asks, or the run is void.
-proc ::zedet::capture::judge_run {folder bits vdd} {
+# at the cell's pins must be what the pattern asks, or the run is void. bits
+# are D's levels at the edges and expected the bits Q must take, the same
+# list for a DETFF.
+proc ::zedet::capture::judge_run {folder bits vdd {expected ""}} {
+    if {$expected eq ""} { set expected $bits }
+    if {[llength $expected] != [llength $bits]} {
+        error "capture: [llength $expected] expected bits for [llength $bits] edges"
+    }
     variable data_file
     read_log [file join $folder ngspice.log]
     set samples [read_samples [file join $folder $data_file]]
@@ -180,7 +216,7 @@ proc ::zedet::capture::judge_run {folder bits vdd} {
     set lead [llength [bench_get lead]]
     set judged {}
     set index 0
-    foreach edge $edges bit $bits {
+    foreach edge $edges bit $bits taken $expected {
         lassign $edge time sense
         if {$sense ne [expr {$index % 2 == 0 ? "rise" : "fall"}]} {
             error "capture: CLK edge [expr {$index + 1}] at [format %.3f $time] ns is a $sense"
@@ -188,57 +224,108 @@ proc ::zedet::capture::judge_run {folder bits vdd} {
         if {![in_band [sample_at $times [dict get $samples v(d)] $time] $bit $vdd]} {
             error "capture: D is not at $bit at CLK edge [expr {$index + 1}] ([format %.3f $time] ns)"
         }
-        if {$index >= $lead} { lappend judged [list $time $sense $bit] }
+        if {$index >= $lead} { lappend judged [list $time $sense $taken] }
         incr index
     }
     # ngspice can end a femtosecond short of the stop time it was given
     set until [expr {min($stop, [lindex $times end])}]
-    return [capture_count $times [dict get $samples v(q)] $judged [lindex $bits $lead-1] $until $vdd]
+    return [capture_count $times [dict get $samples v(q)] $judged [lindex $expected $lead-1] $until $vdd]
 }
 
-# Signoff's command bench: one ngspice process in SIGNOFF_DIR at the corner
-# that signoff set, then the three figures
-proc ::zedet::capture::main {cell} {
+# Netlist of each cell. signoff gives the bench's own cell only, so the others
+# are read from build/extracted, where signoff extract writes the same netlist,
+# and must be newer than their layout.
+proc ::zedet::capture::netlists {cells} {
+    set paths [dict create [lindex $cells 0] $::env(SIGNOFF_NETLIST)]
+    foreach cell [lrange $cells 1 end] {
+        set path [file join build extracted $cell.spice]
+        set layout [file join build gds $cell.gds]
+        if {![file readable $path]} {
+            error "capture: no extracted netlist of $cell at $path"
+        }
+        if {[file exists $layout] && [file mtime $layout] > [file mtime $path]} {
+            error "capture: $path is older than $layout; run signoff extract"
+        }
+        dict set paths $cell [file normalize $path]
+    }
+    if {![file readable [dict get $paths [lindex $cells 0]]]} {
+        error "capture: no netlist of [lindex $cells 0] at [dict get $paths [lindex $cells 0]]"
+    }
+    return $paths
+}
+
+# Capturing edges of a cell, from the flip-flop registry
+proc ::zedet::capture::edges_of {cell} {
+    set cells $::zedet::char::detff::cells
+    if {![dict exists $cells $cell edges]} {
+        error "capture: $cell is not a known flip-flop (known: [join [dict keys $cells] {, }])"
+    }
+    return [dict get $cells $cell edges]
+}
+
+# Signoff's command bench: one ngspice process per cell in its own folder
+# under SIGNOFF_DIR at the corner that signoff set, all run at once. Each cell
+# prints its own line and the three figures are the sums over the cells.
+proc ::zedet::capture::main {cells} {
     variable shaper
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "capture: $name is not set (signoff runs this bench)"
         }
     }
+    if {[llength $cells] == 0 || [llength [lsort -unique $cells]] != [llength $cells]} {
+        error "capture: the cells \"$cells\" are not a list of distinct names"
+    }
     set vdd $::env(SIGNOFF_VDD)
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "capture: SIGNOFF_VDD \"$vdd\" is not a positive number"
     }
-    set folder $::env(SIGNOFF_DIR)
+    set corner $::env(SIGNOFF_CORNER)
     set shaper_netlist [file normalize [netlist_path $shaper]]
     require_netlists [list $shaper]
+    set paths [netlists $cells]
 
-    set bits [pattern]
-    set channel [open [file join $folder run.sp] w]
-    puts -nonewline $channel [deck $cell $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $shaper_netlist $bits]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    foreach line [split [string trim $::zedet::char::spiceinit] \n] {
-        puts $channel [string trim $line]
+    set runs [dict create]
+    foreach cell $cells {
+        lassign [schedule [edges_of $cell]] levels expected
+        set folder [file join $::env(SIGNOFF_DIR) $cell]
+        file mkdir $folder
+        set channel [open [file join $folder run.sp] w]
+        puts -nonewline $channel [deck $cell $::env(SIGNOFF_HEADER) [dict get $paths $cell] \
+            $shaper_netlist $levels]
+        close $channel
+        set channel [open [file join $folder .spiceinit] w]
+        foreach line [split [string trim $::zedet::char::spiceinit] \n] {
+            puts $channel [string trim $line]
+        }
+        close $channel
+        dict set runs $folder [list $cell $levels $expected]
     }
-    close $channel
 
-    set done [run_pool [list $folder] 1]
-    set status [dict get $done $folder status]
-    set seconds [dict get $done $folder seconds]
-    if {$status ne "ok"} {
-        catch {read_log [file join $folder ngspice.log]} message
-        error "capture: $status ($message)"
+    set done [run_pool [dict keys $runs] [llength $cells]]
+    set totals [dict create rising_errors 0 falling_errors 0 glitch_errors 0]
+    dict for {folder run} $runs {
+        lassign $run cell levels expected
+        set status [dict get $done $folder status]
+        if {$status ne "ok"} {
+            catch {read_log [file join $folder ngspice.log]} message
+            error "capture: $cell: $status ($message)"
+        }
+        set figures [judge_run $folder $levels $vdd $expected]
+        foreach failure [dict get $figures failures] {
+            lassign $failure number edge reason at
+            puts [format "capture %s %s: edge %d (%s) %s at %.3f ns" $corner $cell $number $edge $reason $at]
+        }
+        puts [format "capture %s %s: rising_errors %d, falling_errors %d, glitch_errors %d,\
+            %d judged edges, ngspice %.1f s" $corner $cell [dict get $figures rising_errors] \
+            [dict get $figures falling_errors] [dict get $figures glitch_errors] \
+            [expr {[llength $levels] - [llength [bench_get lead]]}] [dict get $done $folder seconds]]
+        foreach name [dict keys $totals] {
+            dict incr totals $name [dict get $figures $name]
+        }
     }
-    set figures [judge_run $folder $bits $vdd]
-    foreach failure [dict get $figures failures] {
-        lassign $failure number edge reason at
-        puts [format "capture %s: edge %d (%s) %s at %.3f ns" $::env(SIGNOFF_CORNER) $number $edge $reason $at]
-    }
-    puts [format "capture %s: %d judged edges, ngspice %.1f s" $::env(SIGNOFF_CORNER) \
-        [expr {[llength $bits] - [llength [bench_get lead]]}] $seconds]
-    foreach name {rising_errors falling_errors glitch_errors} {
-        puts "$name = [dict get $figures $name]"
+    dict for {name value} $totals {
+        puts "$name = $value"
     }
 }
 

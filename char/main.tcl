@@ -14,7 +14,7 @@ proc usage {} {
        tclsh char/main.tcl characterise CELL ... CORNER ...\n\
        tclsh char/main.tcl characterise-leaf CELL ... CORNER ...\n\
        tclsh char/main.tcl char-doc OUT COMMIT CELL ... CORNER ...\n\
-       tclsh char/main.tcl capture CELL (as a signoff command bench)"
+       tclsh char/main.tcl capture CELL... (as a signoff command bench)"
     exit 2
 }
 
@@ -76,8 +76,8 @@ set failed [catch {
             zedet::char::write_char_doc $out $cells $corners build/char/results $commit
         }
         capture {
-            if {[llength $arguments] != 1} usage
-            zedet::capture::main [lindex $arguments 0]
+            if {[llength $arguments] < 1} usage
+            zedet::capture::main $arguments
         }
         default usage
     }

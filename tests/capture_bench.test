@@ -310,4 +310,100 @@ test capture-run-data-wrong {D not at the pattern's bit at an edge voids the run
     zedet::capture::judge_run $folder $run_bits 1.8
 } -returnCodes error -result {capture: D is not at 0 at CLK edge 6 (15.000 ns)}
 
+# Single-edge cells and several cells in one run
+
+# Rising bits 1 0 0 1 as D levels and expected bits at every edge
+set single_levels {1 0 0 0 0 1 1 1}
+set single_expected {1 1 0 0 0 0 1 1}
+
+test capture-schedule-single {a rising-edge flop holds each bit through the falling edge while D moves on} -body {
+    lassign [zedet::capture::schedule {rise}] levels expected
+    set rising [concat [lindex [zedet::capture::bench_get lead] 0] \
+        [zedet::capture::prbs7 [zedet::capture::bench_get seed] [zedet::capture::bench_get length]]]
+    set ok 1
+    for {set index 0} {$index < [llength $rising] - 1} {incr index} {
+        set bit [lindex $rising $index]
+        set rise [expr {2 * $index}]
+        if {[lrange $expected $rise $rise+1] ne [list $bit $bit]
+                || [lindex $levels $rise] != $bit
+                || [lindex $levels $rise+1] != [lindex $rising $index+1]} { set ok 0 }
+    }
+    list [llength $levels] [llength $expected] $ok
+} -result {256 256 1}
+
+test capture-schedule-detff {a DETFF takes the pattern at both edges} -body {
+    lassign [zedet::capture::schedule {rise fall}] levels expected
+    list [expr {$levels eq [zedet::capture::pattern]}] [expr {$expected eq $levels}]
+} -result {1 1}
+
+test capture-schedule-unknown {edges other than both or rising only are an error} -body {
+    zedet::capture::schedule {fall}
+} -returnCodes error -result {capture: capturing edges "fall" are neither {rise fall} nor {rise}}
+
+test capture-run-single-good {a flop that takes only rising edges passes as a single-edge cell} -body {
+    set folder [file join $work single_good]
+    write_run $folder $single_levels [run_q $single_expected]
+    with_log $folder good
+    lrange [figures [zedet::capture::judge_run $folder $single_levels 1.8 $single_expected]] 0 2
+} -result {0 0 0}
+
+test capture-run-single-falling {a flop that also takes falling edges fails them as a single-edge cell} -body {
+    set folder [file join $work single_falling]
+    write_run $folder $single_levels [run_q $single_levels]
+    with_log $folder good
+    figures [zedet::capture::judge_run $folder $single_levels 1.8 $single_expected]
+} -result {2 1 0 {{1 rise early} {4 fall wrong} {5 rise early}}}
+
+test capture-run-expected-length {expected bits that do not match the edges are an error} -body {
+    set folder [file join $work single_good]
+    zedet::capture::judge_run $folder $single_levels 1.8 [lrange $single_expected 1 end]
+} -returnCodes error -result {capture: 7 expected bits for 8 edges}
+
+test capture-edges-unknown {a cell that is not a known flip-flop is an error} -body {
+    zedet::capture::edges_of nokit_cell
+} -returnCodes error -match glob -result {capture: nokit_cell is not a known flip-flop (known: *)}
+
+test capture-netlists-missing {a second cell with no extracted netlist is an error} -setup {
+    set saved [pwd]
+    cd $work
+    set ::env(SIGNOFF_NETLIST) [file join $work own.spice]
+    close [open own.spice w]
+} -body {
+    zedet::capture::netlists {own_cell other_cell}
+} -cleanup {
+    cd $saved
+} -returnCodes error -result {capture: no extracted netlist of other_cell at build/extracted/other_cell.spice}
+
+test capture-netlists-stale {a second cell's netlist older than its layout is an error} -setup {
+    set saved [pwd]
+    cd $work
+    file mkdir build/extracted build/gds
+    close [open build/extracted/other_cell.spice w]
+    file mtime build/extracted/other_cell.spice [expr {[clock seconds] - 10}]
+    close [open build/gds/other_cell.gds w]
+} -body {
+    zedet::capture::netlists {own_cell other_cell}
+} -cleanup {
+    cd $saved
+} -returnCodes error -result {capture: build/extracted/other_cell.spice is older than build/gds/other_cell.gds; run signoff extract}
+
+test capture-netlists-fresh {a netlist newer than its layout is read from build/extracted} -setup {
+    set saved [pwd]
+    cd $work
+    file mtime build/extracted/other_cell.spice [expr {[clock seconds] + 10}]
+} -body {
+    set paths [zedet::capture::netlists {own_cell other_cell}]
+    list [file tail [dict get $paths own_cell]] [file tail [dict get $paths other_cell]]
+} -cleanup {
+    cd $saved
+} -result {own.spice other_cell.spice}
+
+test capture-main-repeated {a cell named twice is an error} -setup {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+        set ::env($name) x
+    }
+} -body {
+    zedet::capture::main {cell_a cell_a}
+} -returnCodes error -result {capture: the cells "cell_a cell_a" are not a list of distinct names}
+
 cleanupTests
