@@ -27,14 +27,15 @@ check-fits:
 fits-doc:
 	$(CHAR) doc
 
-# Clock-to-Q bench of one DETFF, one ngspice process per corner in parallel
-CLKQ_CELL ?= zedet_sc_hd__detff_tg_1
+# Clock-to-Q bench of each sized flip-flop, one ngspice process per corner in parallel.
+# CLKQ_CELLS can name a single cell.
+CLKQ_CELLS ?= $(SIZED_CELLS)
 CLKQ_CORNERS := ss_125C_1v60 tt_027C_1v80 ff_n40C_1v95
-CLKQ_RESULTS := $(CLKQ_CORNERS:%=build/clkq/$(CLKQ_CELL)/%.tcl)
+CLKQ_RESULTS := $(foreach cell,$(CLKQ_CELLS),$(CLKQ_CORNERS:%=build/clkq/$(cell)/%.tcl))
 
 clkq: $(CLKQ_RESULTS)
-$(CLKQ_RESULTS) &: build/extracted/$(CLKQ_CELL).spice build/extracted/sky130_fd_sc_hd__inv_1.spice $(CHAR_SOURCES)
-	@start=$$SECONDS; $(CHAR) clkq $(CLKQ_CELL) $(CLKQ_CORNERS); status=$$?; echo "time clkq: $$((SECONDS - start)) s"; exit $$status
+$(CLKQ_CORNERS:%=build/clkq/\%/%.tcl) &: build/extracted/%.spice build/extracted/sky130_fd_sc_hd__inv_1.spice $(CHAR_SOURCES)
+	@start=$$SECONDS; $(CHAR) clkq $* $(CLKQ_CORNERS); status=$$?; echo "time clkq $*: $$((SECONDS - start)) s"; exit $$status
 
 # Characterisation for the Liberty writer, one ngspice process per cell and corner, all in parallel
 CHAR_CELLS ?= zedet_sc_hd__detff_tg_1
