@@ -501,6 +501,33 @@ proc zedet::le::stage_cin_fF {stage topology widths fits leaves} {
     expr {[dict get $fit cin_fF] * $drawn / $leaf}
 }
 
+# Share of a stage's input capacitance that lies on its input net. A transmission gate entered
+# at one clock phase has only its n gate there, and its p gate is a fixed load of the other phase,
+# so the stage before it drives only this share of the stage's size.
+proc zedet::le::stage_share {stage topology leaves} {
+    set gate [dict get $stage gate]
+    set on_input 0.0
+    foreach {device type drain net source key} [dict get $topology devices] {
+        if {$device in [dict get $stage input]} {
+            set on_input [expr {$on_input + [leaf_width $leaves $gate [dict get $stage sets $key]]}]
+        }
+    }
+    set share [expr {$on_input / [leaf_pin_width $leaves $gate [dict get $stage pin]]}]
+    if {$share > 1 + 1e-9} {
+        error "stage [dict get $stage from] -> [dict get $stage to]: its input devices take            [format %.3f $share] times the leaf width of $gate pin [dict get $stage pin]"
+    }
+    expr {abs($share - 1) < 1e-9 ? 1.0 : $share}
+}
+
+# Share of the next stage for each stage of a path, and 1 for the path's load after the last
+proc zedet::le::next_shares {stages topology leaves} {
+    set shares {}
+    foreach stage [lrange $stages 1 end] {
+        lappend shares [stage_share $stage $topology $leaves]
+    }
+    lappend shares 1.0
+}
+
 proc zedet::le::gate_fF_per_um {topology fits leaves kind} {
     lassign [dict get $topology gate_loads $kind] gate pin
     set fit [fit $fits $gate $pin]
@@ -612,7 +639,8 @@ proc zedet::le::size_cell {topology fits leaves limits {check_fits {}}} {
             error "pin $pin is over its limit: its wiring of [dict get $path pin_wire] fF leaves\
                 nothing of [format %.3f [dict get $limits $pin]] fF for gates"
         }
-        set cin [pin_allowance $first $fits $check_fits $gate_limit]
+        set cin [expr {[pin_allowance $first $fits $check_fits $gate_limit]
+            / [stage_share $first $topology $leaves]}]
         set cmin [dict get [lindex $stage_models 0] cmin]
         if {$cmin > $cin} {
             set at_minimum [expr {$gate_limit * $cmin / $cin + [dict get $path pin_wire]}]
@@ -643,11 +671,12 @@ proc zedet::le::size_cell {topology fits leaves limits {check_fits {}}} {
         set results {}
         dict for {name path} $paths {
             set le_stages {}
-            foreach stage [dict get $path stages] model [dict get $models $name] {
+            foreach stage [dict get $path stages] model [dict get $models $name] \
+                    share [next_shares [dict get $path stages] $topology $leaves] {
                 set fixed [expr {[loads_fF [dict get $stage fixed] $topology $widths $fits $leaves] / $cin_inv}]
                 lappend le_stages [dict create gate "[dict get $stage gate] [dict get $stage pin]" \
                     g [dict get $model fit g] p [dict get $model fit p] \
-                    branch [dict get $stage branch] fixed $fixed cmin [dict get $model cmin]]
+                    branch [expr {[dict get $stage branch] * $share}] fixed $fixed cmin [dict get $model cmin]]
             }
             set cout [expr {[loads_fF [dict get $path load] $topology $widths $fits $leaves] / $cin_inv}]
             if {$cout <= 0} {
@@ -698,7 +727,8 @@ proc zedet::le::size_cell {topology fits leaves limits {check_fits {}}} {
     dict for {name path} $paths {
         set pin [dict get $path pin]
         set first [lindex [dict get $path stages] 0]
-        set cin [stage_cin_fF $first $topology $drawn $check_fits $leaves]
+        set cin [expr {[stage_cin_fF $first $topology $drawn $check_fits $leaves]
+            * [stage_share $first $topology $leaves]}]
         if {$cin > [dict get $limits $pin] * (1 + 1e-9)} {
             error "pin $pin is over its limit after rounding: [format %.3f $cin] fF at\
                 [dict get $check_fits corner] against [format %.3f [dict get $limits $pin]] fF"
@@ -757,12 +787,14 @@ proc zedet::le::stage_table {topology sizes fits {leaves {}}} {
     dict for {name path} $paths {
         set stages [dict get $path stages]
         set cins [lmap stage $stages {stage_cin_fF $stage $topology $widths $fits $leaves}]
+        set shares [next_shares $stages $topology $leaves]
         set rows {}
         for {set i 0} {$i < [llength $stages]} {incr i} {
             set stage [lindex $stages $i]
             set cout [loads_fF [dict get $stage fixed] $topology $widths $fits $leaves]
             if {$i + 1 < [llength $stages]} {
-                set cout [expr {$cout + [dict get $stage branch] * [lindex $cins [expr {$i + 1}]]}]
+                set cout [expr {$cout + [dict get $stage branch] * [lindex $shares $i]
+                    * [lindex $cins [expr {$i + 1}]]}]
             } else {
                 set cout [expr {$cout + [dict get $stage branch] \
                     * [loads_fF [dict get $path load] $topology $widths $fits $leaves]}]
