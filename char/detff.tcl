@@ -21,6 +21,8 @@ namespace eval ::zedet::char::detff {
         pace_ns             {ss_125C_1v60 1.4 tt_027C_1v80 1.0 ff_n40C_1v95 0.8
                              ss_100C_1v60 1.4 tt_025C_1v80 1.0} \
         settle              0.02 \
+        leakage_step_ps     10 \
+        leakage_stop_ns     1 \
         growth              0.10 \
         prep_slew_ns        0.01 \
         settle_room         0.8 \
@@ -47,7 +49,8 @@ namespace eval ::zedet::char::detff {
     # Each cell: the clock edges that capture, and the storage nets of the
     # latches that close at the rising and at the falling clock edge, as named
     # in the extracted netlist, each holding its bit inverted. In the kit's
-    # single-edge dfxtp_1 these are the master and the slave.
+    # single-edge dfxtp_1 these are the master and the slave. Our dff_ms_1
+    # slave writes SS with Q's own sense, so its inverted net SSB is given.
     #
     # A cell may bring its own grid and bench entries. dfxtp_1 takes the kit's
     # index grids, with 0.5 ns and 5 fF added to the delay grid because the
@@ -56,6 +59,10 @@ namespace eval ::zedet::char::detff {
         zedet_sc_hd__detff_tg_1 {
             edges {rise fall}
             storage {rise sr fall sf}
+        }
+        zedet_sc_hd__dff_ms_1 {
+            edges {rise}
+            storage {rise sm fall ssb}
         }
         sky130_fd_sc_hd__dfxtp_1 {
             edges {rise}
@@ -91,6 +98,7 @@ namespace eval ::zedet::char::detff {
     variable first_seed_ps 0
 
     dict set ::zedet::char::kinds zedet_sc_hd__detff_tg_1 detff
+    dict set ::zedet::char::kinds zedet_sc_hd__dff_ms_1 detff
     dict set ::zedet::char::kinds sky130_fd_sc_hd__dfxtp_1 detff
 }
 
@@ -236,7 +244,7 @@ proc ::zedet::char::detff::circuit {corner_name cell folder} {
         "Vd d 0 pwl(0 {ldata} 1n {ldata})" \
         "Xdut $connections $cell" \
         "Cload q 0 5f" \
-        ".nodeset v(xdut.[dict get $storage rise])={nrise} v(xdut.[dict get $storage fall])={nfall}" \
+        ".ic v(xdut.[dict get $storage rise])={nrise} v(xdut.[dict get $storage fall])={nfall}" \
         ".end"] \n]\n
 }
 
@@ -768,8 +776,12 @@ proc ::zedet::char::detff::near_expression {vector bit vdd share} {
     return "($vector le [number [expr {$vdd * $share}]])"
 }
 
-# Leakage in each state of CLK, D and the stored bit, by operating point.
-# The latch that is open follows D, and the closed one is set by nodeset.
+# Leakage in each state of CLK, D and the stored bit, at the end of a short
+# transient. The latch that is open follows D, and the closed one is set by
+# .ic, which holds its storage net through the initial operating point and
+# then lets go. We do not use op with .nodeset, because at ff_n40C_1v95 the
+# operating point often fails to converge from the nodesets, and the gmin
+# stepping that follows drops them and may settle in the other state.
 proc ::zedet::char::detff::leakage_lines {corner_name} {
     set vdd [corner_get $corner_name vdd]
     set lines {}
@@ -780,9 +792,11 @@ proc ::zedet::char::detff::leakage_lines {corner_name} {
                 set fall [rail [fall_latch_bit $clock $data $bit] $vdd]
                 lappend lines "echo \"zedet $corner_name step leakage $clock $data $bit\"" \
                     "alterparam lclk = [rail $clock $vdd]" "alterparam ldata = [rail $data $vdd]" \
-                    "alterparam nrise = $rise" "alterparam nfall = $fall" reset op \
-                    "let lq = v(q)" "let lrise = v(xdut.STORE_RISE)" "let lfall = v(xdut.STORE_FALL)" \
-                    "let lpower = -($vdd * i(vdd)) - [rail $clock $vdd] * i(vclk) - [rail $data $vdd] * i(vd)" \
+                    "alterparam nrise = $rise" "alterparam nfall = $fall" reset \
+                    "tran [bench_get leakage_step_ps]p [bench_get leakage_stop_ns]n" "let last = length(v(q)) - 1" \
+                    "let lq = v(q)\[last\]" "let lrise = v(xdut.STORE_RISE)\[last\]" \
+                    "let lfall = v(xdut.STORE_FALL)\[last\]" \
+                    "let lpower = -($vdd * i(vdd)\[last\]) - [rail $clock $vdd] * i(vclk)\[last\] - [rail $data $vdd] * i(vd)\[last\]" \
                     "echo \"zedet $corner_name leakage $clock $data $bit \$&lq \$&lrise \$&lfall \$&lpower\""
             }
         }

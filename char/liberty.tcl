@@ -61,6 +61,17 @@ namespace eval ::zedet::liberty {
             states {A0 A1 S S_N}
             legal {$S != $S_N}
         } \
+        zedet_sc_hd__dff_ms_1 {
+            inputs {CLK D}
+            outputs {Q}
+            clock CLK
+            ff {node IQ inverted IQ_N clocked_on CLK next_state D}
+            functions {Q {function IQ}}
+            arcs {{Q CLK rising_edge} {D CLK setup_rising} {D CLK hold_rising}}
+            power {{Q CLK} {CLK {}}}
+            states {CLK D Q}
+            legal 1
+        } \
         sky130_fd_sc_hd__dfxtp_1 {
             inputs {CLK D}
             outputs {Q}

@@ -539,11 +539,11 @@ test char-deck-circuit {the circuit takes the kit's models, the corner and the s
     set text [zedet::char::detff::circuit ss_125C_1v60 $cell [file join $work deck]]
     string map [list [zedet::char::model_library] MODELS] [list \
         [regexp -inline -line {^\.lib .*$} $text] [regexp -inline -line {^\.temp .*$} $text] \
-        [regexp -inline -line {^Xdut .*$} $text] [regexp -inline -line {^\.nodeset .*$} $text]]
+        [regexp -inline -line {^Xdut .*$} $text] [regexp -inline -line {^\.ic .*$} $text]]
 } -cleanup {
     set zedet::char::netlist_folder $saved_netlists
 } -result {{{.lib MODELS ss}} {{.temp 125}} {{Xdut clk d 0 0 vdd vdd q zedet_sc_hd__detff_tg_1}}\
- {{.nodeset v(xdut.sr)={nrise} v(xdut.sf)={nfall}}}}
+ {{.ic v(xdut.sr)={nrise} v(xdut.sf)={nfall}}}}
 
 test char-deck-storage-net {a netlist without a storage net fails} -setup {
     set zedet::char::netlist_folder [stand_in_netlists [file join $work netlists_sr] {sr}]

@@ -845,4 +845,76 @@ test le-size-cell-usage {size_cell.tcl without its four arguments prints its usa
     le_size_cell zedet_sc_hd__detff_tg_1
 } -result {2 {} {usage: tclsh le/size_cell.tcl CELL TOPOLOGY CORNER OUT}}
 
+# Share of a stage on its input net
+# A leaf select S gates a 0.36 um n and a 0.42 um p. A stage entered at one clock holds only
+# its n gate there, so its share is 0.36 / 0.78.
+
+set le_share_leaves {
+    tg {{key pass_n type nfet gate S width 0.36} {key pass_p type pfet gate S width 0.42}
+        {key inv_n type nfet gate A width 0.42}}
+}
+
+proc le_share {input sets {devices {}}} {
+    if {$devices eq ""} {
+        set devices {a_n nfet Y CKP X a_n  a_p pfet Y CKN X a_p  b_p pfet Y CKP X a_p}
+    }
+    zedet::le::stage_share [dict create from CKP to Y gate tg pin S input $input sets $sets] \
+        [dict create devices $devices] $::le_share_leaves
+}
+
+test le-share-one-clock {a transmission gate with only its n gate on the input net has the n share} -body {
+    format %.6f [le_share {a_n} {a_n pass_n a_p pass_p}]
+} -result [format %.6f [expr {0.36 / 0.78}]]
+
+test le-share-both-gates {n and p gates both on the input net, as in Topology A's merge, give exactly 1} -body {
+    le_share {a_n b_p} {a_n pass_n a_p pass_p}
+} -result 1.0
+
+test le-share-past-one {input devices just past the pin's leaf width fail} -body {
+    set leaves $::le_share_leaves
+    dict set ::le_share_leaves tg {{key pass_n type nfet gate S width 0.36} {key pass_p type pfet gate S width 0.42}
+        {key wide type nfet gate A width 0.7800000018}}
+    le_share {a_n} {a_n wide}
+} -cleanup {
+    set ::le_share_leaves $leaves
+} -returnCodes error -match glob -result {stage CKP -> Y: its input devices take 1.000 times the leaf width of tg pin S}
+
+test le-share-just-inside {input devices within 1e-9 of the pin's leaf width give exactly 1} -body {
+    set leaves $::le_share_leaves
+    dict set ::le_share_leaves tg {{key pass_n type nfet gate S width 0.36} {key pass_p type pfet gate S width 0.42}
+        {key wide type nfet gate A width 0.7800000004}}
+    le_share {a_n} {a_n wide}
+} -cleanup {
+    set ::le_share_leaves $leaves
+} -result 1.0
+
+test le-share-unknown-key {a stage that maps its input to a key the leaf lacks fails} -body {
+    le_share {a_n} {a_n nokey a_p pass_p}
+} -returnCodes error -result {leaf tg has no device or size key "nokey"}
+
+test le-share-next {each stage gets the share of the stage after it, and the last stage 1} -body {
+    set topology [zedet::cells::load_topology [file join $le_root cells topology dff_ms.tcl]]
+    set paths [zedet::le::check_paths $topology]
+    set leaves [lindex [zedet::le::read_leaves $topology] 0]
+    set shares [zedet::le::next_shares [dict get $paths clk_to_q stages] $topology $leaves]
+    set pass_n [zedet::le::leaf_width $leaves zedet_sc_hd__tgmux2i_1 pass_n]
+    set pin [zedet::le::leaf_pin_width $leaves zedet_sc_hd__tgmux2i_1 S]
+    list [lindex $shares 0] [format %.6f [lindex $shares 1]] [lrange $shares 2 end] \
+        [format %.6f [expr {$pass_n / $pin}]]
+} -result [list 1.0 [format %.6f [expr {0.36 / 0.78}]] {1.0 1.0 1.0} [format %.6f [expr {0.36 / 0.78}]]]
+
+test le-share-cout {CKP drives the slave gate's n share of its size besides its fixed loads} -body {
+    set topology [zedet::cells::load_topology [file join $le_root cells topology dff_ms.tcl]]
+    set sizes [zedet::cells::load_sizes [file join $le_root views sizes zedet_sc_hd__dff_ms_1.tcl]]
+    set fits [zedet::le::read_fits [file join $le_root views fits tt_027C_1v80.tcl]]
+    set leaves [lindex [zedet::le::read_leaves $topology] 0]
+    set rows [dict get [zedet::le::stage_table $topology $sizes $fits $leaves] clk_to_q]
+    set stage [lindex [dict get [zedet::le::check_paths $topology] clk_to_q stages] 1]
+    set widths [zedet::le::drawn_widths $topology [dict get $sizes width]]
+    set fixed [zedet::le::loads_fF [dict get $stage fixed] $topology $widths $fits $leaves]
+    set share [expr {0.36 / 0.78}]
+    set expected [expr {$fixed + $share * [dict get [lindex $rows 2] cin_fF]}]
+    expr {abs([dict get [lindex $rows 1] cout_fF] - $expected) < 1e-9}
+} -result 1
+
 cleanupTests
