@@ -34,3 +34,17 @@ kit-reference-report: kit-lib
 	tclsh char/kit_reference.tcl config signoff/kit_reference.toml $(KIT_REPORT_CONFIG) $(KIT_CORNERS)
 	signoff run $(KIT_REPORT_CONFIG) || true
 	tclsh char/kit_reference.tcl report build/signoff/kit_reference doc/kit_reference_figures.rst "$(CHAR_DOC_COMMIT)" $(KIT_CORNERS)
+
+# The kit's dfxtp_1 at the study corners, beside our single-edge reference in
+# doc/single_edge_figures.rst. ff_n40C_1v95 is also a kit corner, so that result comes from the
+# kit's rule above.
+DFXTP_RESULTS := $(CHAR_CORNERS:%=build/char/results/sky130_fd_sc_hd__dfxtp_1/%.tcl)
+DFXTP_OWN_CORNERS := $(filter-out $(KIT_CORNERS),$(CHAR_CORNERS))
+DFXTP_OWN_RESULTS := $(DFXTP_OWN_CORNERS:%=build/char/results/sky130_fd_sc_hd__dfxtp_1/%.tcl)
+
+.PHONY: characterise-dfxtp
+characterise-dfxtp: $(DFXTP_RESULTS) $(CHAR_CORNERS:%=build/char/results/zedet_sc_hd__dff_ms_1/%.tcl)
+	tclsh char/single_edge_doc.tcl doc/single_edge_figures.rst "$(CHAR_DOC_COMMIT)" $(CHAR_CORNERS)
+
+$(DFXTP_OWN_RESULTS) &: build/extracted/sky130_fd_sc_hd__dfxtp_1.spice $(CHAR_SOURCES)
+	@start=$$SECONDS; $(CHAR) characterise sky130_fd_sc_hd__dfxtp_1 $(DFXTP_OWN_CORNERS); status=$$?; echo "time characterise-dfxtp: $$((SECONDS - start)) s"; exit $$status
