@@ -514,7 +514,8 @@ proc zedet::le::stage_share {stage topology leaves} {
     }
     set share [expr {$on_input / [leaf_pin_width $leaves $gate [dict get $stage pin]]}]
     if {$share > 1 + 1e-9} {
-        error "stage [dict get $stage from] -> [dict get $stage to]: its input devices take            [format %.3f $share] times the leaf width of $gate pin [dict get $stage pin]"
+        error "stage [dict get $stage from] -> [dict get $stage to]: its input devices take\
+            [format %.3f $share] times the leaf width of $gate pin [dict get $stage pin]"
     }
     expr {abs($share - 1) < 1e-9 ? 1.0 : $share}
 }
