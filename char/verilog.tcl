@@ -263,6 +263,30 @@ proc ::zedet::verilog::dual_edge {statetable what} {
     error "$what: the statetable is not a dual-edge register"
 }
 
+# An ff group of one clock edge and one data pin. Returns clock, edge, data,
+# node and inverted node, or an error for any other register.
+proc ::zedet::verilog::edge_register {ff what} {
+    lassign [dict get $ff names] node inverted
+    if {[llength [dict get $ff names]] != 2} {
+        error "$what: an ff group must name its node and inverted node"
+    }
+    set clocked_on [attribute $ff clocked_on]
+    set next_state [attribute $ff next_state]
+    if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $clocked_on all negate clock]} {
+        error "$what: ff clocked_on \"$clocked_on\" is not one pin or its inverse"
+    }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $next_state]} {
+        error "$what: ff next_state \"$next_state\" is not one pin"
+    }
+    foreach key {clear preset} {
+        if {[attribute $ff $key] ne ""} {
+            error "$what: an ff with $key is not translated"
+        }
+    }
+    set edge [expr {$negate eq "" ? "posedge" : "negedge"}]
+    list $clock $edge $next_state $node $inverted
+}
+
 # Writer
 
 proc ::zedet::verilog::find_cell {library cell path} {
@@ -434,13 +458,20 @@ proc ::zedet::verilog::module_text {library cell path command} {
     set body {}
     set data_of {}
     set statetables [children $cell_group statetable]
-    if {[llength $statetables] > 1} {
-        error "$cell: more than one statetable"
+    set ffs [children $cell_group ff]
+    if {[llength $statetables] + [llength $ffs] > 1} {
+        error "$cell: more than one statetable or ff group"
     }
     if {[llength $statetables] == 1} {
         lassign [dual_edge [lindex $statetables 0] $cell] clock data node
         dict set data_of $clock $data
         lappend body "    reg $node;" "" "    always @(posedge $clock or negedge $clock)" \
+            "        $node <= $data;"
+    }
+    if {[llength $ffs] == 1} {
+        lassign [edge_register [lindex $ffs 0] $cell] clock edge data node inverted
+        dict set data_of $clock $data
+        lappend body "    reg $node;" "    wire $inverted = ~$node;" "" "    always @($edge $clock)" \
             "        $node <= $data;"
     }
     foreach pin $outputs {

@@ -575,5 +575,53 @@ test verilog-missing-cell {a cell that the Liberty file lacks fails the Verilog 
     lib_fails { zedet::verilog::module_text [zedet::verilog::parse_liberty $path] zedet_sc_hd__clkinv_1 $path test }
 } -match glob -result {Liberty file * has no cell zedet_sc_hd__clkinv_1}
 
+# Single-edge models from an ff group
+
+# The kit case's dfxtp_1 Liberty with one attribute line replaced
+proc lib_ff_variant {from to} {
+    set path [lib_write kit sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80]
+    set text [read [set channel [open $path]]][close $channel]
+    if {[string first $from $text] < 0} {
+        error "the kit case's Liberty has no \"$from\""
+    }
+    set output [file join [lib_scratch] ff_variant.lib]
+    set channel [open $output w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $output
+}
+
+proc lib_ff_module {path} {
+    zedet::verilog::module_text [zedet::verilog::parse_liberty $path] sky130_fd_sc_hd__dfxtp_1 $path test
+}
+
+test verilog-ff-rising {an ff group on CLK becomes a register taken at posedge CLK with Q = IQ} -body {
+    set lines [split [lib_ff_module [lib_write kit sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80]] \n]
+    set found {}
+    foreach pattern {{^    reg IQ;$} {^    wire IQ_N = ~IQ;$} {^    always @\(posedge CLK\)$} {^        IQ <= D;$}
+            {^    assign Q = IQ;$} {^        \(posedge CLK => \(Q \+: D\)\) = } {^        \$setuphold\(posedge CLK, posedge D,}
+            {^        \$setuphold\(posedge CLK, negedge D,} {negedge CLK}} {
+        lappend found [llength [lsearch -all -regexp $lines $pattern]]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1 0}
+
+test verilog-ff-falling {an ff group on !CLK is taken at negedge CLK} -body {
+    set text [lib_ff_module [lib_ff_variant {clocked_on : "CLK";} {clocked_on : "!CLK";}]]
+    regexp -line {^    always @\(negedge CLK\)$} $text
+} -result 1
+
+test verilog-ff-clock-expression {an ff clocked on an expression is refused} -body {
+    lib_fails { lib_ff_module [lib_ff_variant {clocked_on : "CLK";} {clocked_on : "CLK&D";}] }
+} -result {sky130_fd_sc_hd__dfxtp_1: ff clocked_on "CLK&D" is not one pin or its inverse}
+
+test verilog-ff-next-expression {an ff whose next state is an expression is refused} -body {
+    lib_fails { lib_ff_module [lib_ff_variant {next_state : "D";} {next_state : "!D";}] }
+} -result {sky130_fd_sc_hd__dfxtp_1: ff next_state "!D" is not one pin}
+
+test verilog-ff-clear {an ff with a clear is refused} -body {
+    lib_fails { lib_ff_module [lib_ff_variant {next_state : "D";} {next_state : "D"; clear : "D";}] }
+} -result {sky130_fd_sc_hd__dfxtp_1: an ff with clear is not translated}
+
 removeDirectory liberty_work
 cleanupTests
