@@ -21,9 +21,10 @@ packages, ngspice decks are written by Tcl, and the tests are tcltest. Make driv
 | `make verilog` | writes build/verilog/CELL.v for each cell from the tt_027C_1v80 Liberty |
 | `make second` | runs our second simulation of the Liberty figures that signoff compares only loosely (setup, hold, pulse width, pin capacitance, internal energy) on the extracted DETFF at tt_027C_1v80, one ngspice process per deck, into build/second/tt_027C_1v80.tcl |
 | `make second-check` | compares views/lib/zedet_sc_hd__tt_027C_1v80.lib (or SECOND_LIB) with those figures and runs the pulse deck at the Liberty's widths; doc/second.rst gives the method and the bounds |
-| `make characterise` | characterises the flip-flop at all three corners for the Liberty writer (clock-to-Q, setup and hold on both edges, pulse widths, pin capacitance, energy and leakage) into build/char/results, one ngspice process per cell and corner, and prints each run's time |
+| `make characterise` | characterises the flip-flops at all three corners for the Liberty writer (clock-to-Q, setup and hold on each capturing edge, pulse widths of the DETFF, pin capacitance, energy and leakage) into build/char/results, one ngspice process per cell and corner, and prints each run's time |
 | `make characterise-leaf` | characterises zedet_sc_hd__clkinv_1 and zedet_sc_hd__tgmux2i_1 at all three corners into build/char/results, one ngspice process per cell and corner |
 | `make char-doc` | writes the figure tables of doc/characterisation.rst and the second check's comparison from the stored results |
+| `make characterise-dfxtp` | characterises the kit's dfxtp_1 at the three study corners beside zedet_sc_hd__dff_ms_1 and writes the table of both into doc/single_edge_figures.rst |
 | `make characterise-kit` | characterises the kit's inv_1 and dfxtp_1 at ss_100C_1v60, tt_025C_1v80 and ff_n40C_1v95 on the kit's grids, and `make kit-lib` writes build/lib/kit_reference/zedet_kit_reference__CORNER.lib from them |
 | `make kit-reference-report` | runs signoff's reference check on that Liberty with every corner kept and writes the medians into doc/kit_reference_figures.rst |
 | `make margins` | prints the setup and hold margins of the DETFF at each corner at the block's 5 ns period from views/lib, and names the worst corner |
@@ -66,8 +67,8 @@ rail-to-rail ramp of the characteriser. max_transition and max_capacitance are t
 load of the delay tables, so a timer reports a slew or load past the simulated grid rather than
 extrapolating quietly.
 
-The DETFF is a statetable rather than an ff group, because clocked_on_also describes a
-master-slave flop. D is taken at a rising and at a falling CLK edge, and the state holds
+The single-edge reference is an ff group clocked on CLK, like the kit's dfxtp_1. The DETFF is a
+statetable rather than an ff group, because clocked_on_also describes a master-slave flop. D is taken at a rising and at a falling CLK edge, and the state holds
 otherwise:
 
 | CLK | D | next state |
@@ -93,6 +94,7 @@ only under USE_POWER_PINS, as in the kit's models.
 | zedet_sc_hd__detff_tg_1 | Topology A: transmission-gate latch pair merged by a transmission-gate mux, sized by logical effort at ss_125C_1v60 (28 sites) |
 | zedet_sc_hd__clkinv_1 | clocked inverter with a three-state output, drawn at unit size for the fits (5 sites) |
 | zedet_sc_hd__tgmux2i_1 | inverting transmission-gate mux, drawn at unit size for the fits (9 sites) |
+| zedet_sc_hd__dff_ms_1 | single-edge reference: a rising-edge master-slave flip-flop of Topology A's latches, sized by the same rules (22 sites, against 16 for sky130_fd_sc_hd__dfxtp_1) |
 
 The other cells of the plan are listed in signoff/pending under the zedet: prefix until they are
 drawn.
