@@ -44,15 +44,17 @@ dict set topology devices {
 # Stages, loads and pin limits follow Topology A. The slave's transmission gate is fitted as the
 # tgmux2i_1 select, like Topology A's merge. Only its n gate sits on CKP, and its p gate is a
 # fixed load of CKN, so the sizer counts the n gate's share of the stage on CKP.
-# CLK's pin_wire is Topology A's. The two cells draw the same first clock inverter, and their
-# extracted CLK wiring is 0.36 and 0.37 fF.
+# pin_wire is the share of a pin's limit that its wiring takes, found as Topology A's was. The
+# characteriser measured CLK at 1.980 fF at tt_027C_1v80 on the cell drawn at commit 00a7b46, whose
+# gates were held to 1.771 fF, so the wiring takes 0.25 fF rounded up to 0.05 fF. With Topology
+# A's 0.20 fF that cell was 0.007 fF over its limit. D measured 1.797 fF, inside its limit.
 # The wire loads are each node's wiring in the extraction of the first drawing, sized without
 # them (signoff extract, parasitics c), with the mutual coupling of CKN and CKP (1.8 fF) counted
 # twice on each as in Topology A.
 dict set topology paths {
     clk_to_q {
         pin CLK
-        pin_wire 0.20
+        pin_wire 0.25
         rule minimum_delay
         merge 3
         load {{fF 10}}
