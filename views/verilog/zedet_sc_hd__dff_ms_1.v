@@ -25,16 +25,16 @@ module zedet_sc_hd__dff_ms_1 (Q, CLK, D
 
     specify
         // rising_edge cell_rise and cell_fall at 0.15 ns, 0.005 pF
-        specparam clk_q_rising_edge_rise = 0.39279;
-        specparam clk_q_rising_edge_fall = 0.39436;
+        specparam clk_q_rising_edge_rise = 0.39519;
+        specparam clk_q_rising_edge_fall = 0.39694;
         (posedge CLK => (Q +: D)) = (clk_q_rising_edge_rise, clk_q_rising_edge_fall);
         // setup_rising and hold_rising rise_constraint at 0.15 ns, 0.15 ns
-        specparam d_clk_rising_rise_setup = 0.059;
-        specparam d_clk_rising_rise_hold = -0.028;
+        specparam d_clk_rising_rise_setup = 0.058;
+        specparam d_clk_rising_rise_hold = -0.027;
         $setuphold(posedge CLK, posedge D, d_clk_rising_rise_setup, d_clk_rising_rise_hold);
         // setup_rising and hold_rising fall_constraint at 0.15 ns, 0.15 ns
-        specparam d_clk_rising_fall_setup = 0.096;
-        specparam d_clk_rising_fall_hold = -0.036;
+        specparam d_clk_rising_fall_setup = 0.094;
+        specparam d_clk_rising_fall_hold = -0.034;
         $setuphold(posedge CLK, negedge D, d_clk_rising_fall_setup, d_clk_rising_fall_hold);
     endspecify
 endmodule
