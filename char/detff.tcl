@@ -793,7 +793,8 @@ proc ::zedet::char::detff::leakage_lines {corner_name} {
                 lappend lines "echo \"zedet $corner_name step leakage $clock $data $bit\"" \
                     "alterparam lclk = [rail $clock $vdd]" "alterparam ldata = [rail $data $vdd]" \
                     "alterparam nrise = $rise" "alterparam nfall = $fall" reset \
-                    "tran [bench_get leakage_step_ps]p [bench_get leakage_stop_ns]n" "let last = length(v(q)) - 1" \
+                    {*}[tran_lines [seconds [bench_get leakage_stop_ns]] [bench_get leakage_step_ps]] \
+                    "let last = length(v(q)) - 1" \
                     "let lq = v(q)\[last\]" "let lrise = v(xdut.STORE_RISE)\[last\]" \
                     "let lfall = v(xdut.STORE_FALL)\[last\]" \
                     "let lpower = -($vdd * i(vdd)\[last\]) - [rail $clock $vdd] * i(vclk)\[last\] - [rail $data $vdd] * i(vd)\[last\]" \

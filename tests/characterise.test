@@ -531,7 +531,30 @@ test char-deck-one-process {one control script holds every table, one thread, fi
         [regexp -line {^set num_threads=1$} [read_text [file join $folder .spiceinit]]]
 } -cleanup {
     set zedet::char::netlist_folder $saved_netlists
-} -result {{zedet characterisation control} 1 1 {{source tt_027C_1v80.cir}} 12 1 5 {echo "zedet end"} 1}
+} -result {{zedet characterisation control} 1 1 {{source tt_027C_1v80.cir}} 20 1 5 {echo "zedet end"} 1}
+
+test char-deck-leakage-transient {each leakage state is read at the last sample of its own transient, never by op} -setup {
+    zedet::char::detff::use_cell $cell
+} -body {
+    set lines [zedet::char::detff::leakage_lines $corner]
+    list [llength [lsearch -all -exact $lines op]] [llength [lsearch -all -glob $lines {tran *}]] \
+        [llength [lsearch -all -exact $lines {destroy all}]] \
+        [llength [lsearch -all -exact $lines {let lrise = v(xdut.STORE_RISE)[last]}]]
+} -result {0 8 8 8}
+
+test char-deck-leakage-single-edge {the slave of a single-edge cell holds the inverse of Q in both clock phases} -setup {
+    zedet::char::detff::use_cell zedet_sc_hd__dff_ms_1
+} -body {
+    set lines [zedet::char::detff::leakage_lines $corner]
+    set falls {}
+    foreach state {{0 0 1} {1 0 1} {1 1 0}} {
+        set step [lsearch -exact $lines "echo \"zedet $corner step leakage [join $state]\""]
+        lappend falls [lindex [lsearch -inline -glob [lrange $lines $step end] {alterparam nfall = *}] end]
+    }
+    set falls
+} -cleanup {
+    zedet::char::detff::use_cell $cell
+} -result {0.0 0.0 1.8}
 
 test char-deck-circuit {the circuit takes the kit's models, the corner and the storage nets by name} -setup {
     set zedet::char::netlist_folder [stand_in_netlists [file join $work netlists]]
