@@ -146,6 +146,67 @@ proc row_test::schematic_fingers {sizes_file} {
     }]]
 }
 
+# Single-edge reference drawn by the same row engine
+
+proc row_test::draw_ms {sizes_file {changes {}}} {
+    variable root
+    set sizes [zedet::cells::load_sizes [file join $root $sizes_file]]
+    foreach {key width} $changes {
+        dict set sizes width $key $width
+    }
+    set ::sizes $sizes
+    set here [pwd]
+    cd $root
+    set failed [catch {uplevel #0 {source cells/layout/zedet_sc_hd__dff_ms_1.tcl}} message]
+    cd $here
+    if {$failed} { error $message }
+    return $hd::sites
+}
+
+proc row_test::ms_fingers {sizes_file {changes {}}} {
+    variable root
+    set topology [zedet::cells::load_topology [file join $root cells topology dff_ms.tcl]]
+    set sizes [zedet::cells::load_sizes [file join $root $sizes_file]]
+    foreach {key width} $changes {
+        dict set sizes width $key $width
+    }
+    return [lsort [lmap device [zedet::cells::devices $topology $sizes] {
+        list [dict get $device name] [dict get $device width]
+    }]]
+}
+
+test hd-ms-sized {the sized single-edge reference fits in 22 sites} -body {
+    row_test::draw_ms views/sizes/zedet_sc_hd__dff_ms_1.tcl
+} -result 22
+
+test hd-ms-fingers {the sized single-edge reference draws every finger the schematic has} -body {
+    row_test::draw_ms views/sizes/zedet_sc_hd__dff_ms_1.tcl
+    expr {[row_test::drawn_fingers] eq [row_test::ms_fingers views/sizes/zedet_sc_hd__dff_ms_1.tcl]}
+} -result 1
+
+test hd-ms-first-drawing {the sizes of the first drawing, with the merge, slave and output folded, draw every finger} -body {
+    set changes {clk2_n 0.36 clk2_p 0.555 fwdm_n 1.255 fwdm_p 1.64 tgs_n 1.075 tgs_p 1.255
+        fwds_n 1.11 fwds_p 1.705 out_n 1.735 out_p 2.67}
+    row_test::draw_ms views/sizes/zedet_sc_hd__dff_ms_1.tcl $changes
+    expr {[row_test::drawn_fingers] eq [row_test::ms_fingers views/sizes/zedet_sc_hd__dff_ms_1.tcl $changes]}
+} -result 1
+
+test hd-ms-keep-p-just-past {a 1.005 um keeper pfet is refused} -body {
+    row_test::draw_ms views/sizes/zedet_sc_hd__dff_ms_1.tcl {keep_p 1.005}
+} -returnCodes error -match glob -result {hd: device fbm_pc (keep_p 1.005 um) is past the 1.00 um single-finger limit*}
+
+test hd-ms-twice-the-limit {every key but the keepers draws at twice its single-finger limit} -body {
+    set refused {}
+    foreach key {clk1 clk2 in tgm fwdm tgs fwds out} {
+        foreach {row width} {n 1.30 p 2.00} {
+            if {[catch {row_test::draw_ms views/sizes/zedet_sc_hd__dff_ms_1.tcl [list ${key}_$row $width]}]} {
+                lappend refused ${key}_$row
+            }
+        }
+    }
+    set refused
+} -result {}
+
 test hd-row-hand {the hand widths fit in 25 sites} -body {
     row_test::draw tests/cases/sizing/zedet_sc_hd__detff_tg_1.tcl
 } -result 25
