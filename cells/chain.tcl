@@ -115,3 +115,58 @@ proc bus_above {key want line_y} {
     set top [expr {max($pc + 0.165, $line_y + 0.085)}]
     return [hd::snap [expr {$top + 0.255}]]
 }
+
+# Clocked-inverter stack between the rail and net out, data devices at the rail
+# and clock devices at out. Its devices are PREFIX_nd, _pd, _nc and _pc, sized by
+# data_key and clock_key, which must give the stack equal widths. from is rail or
+# out, the net the stack starts on. A row folded into two fingers draws its
+# second stack mirrored after the first, [rail] d c [out] c d [rail], and the
+# row with one finger takes the first stack, or the last when single is last.
+# Returns the columns of the data and the clock gates.
+proc clocked {prefix data_key clock_key data n_clock p_clock out from single data_options clock_options} {
+    set counts {}
+    foreach row {n p} type {nfet pfet} {
+        lassign [hd::fingers $type [width ${data_key}_$row] ${prefix}_${row}d] count finger
+        lassign [hd::fingers $type [width ${clock_key}_$row] ${prefix}_${row}c] clock_count clock_finger
+        if {$count != $clock_count || abs($finger - $clock_finger) > 1e-9} {
+            error "hd: clocked stack $prefix has $row devices of unequal width\
+                ([width ${data_key}_$row] and [width ${clock_key}_$row] um)"
+        }
+        if {$count > 2} {
+            error "hd: clocked stack $prefix folds its $row devices into $count fingers; two are drawn at most"
+        }
+        dict set counts $row $count
+        dict set fingers $row $finger
+    }
+    set k [expr {max([dict get $counts n], [dict get $counts p])}]
+    start $from [expr {$from eq "rail"}]
+    set data_columns {}
+    set clock_columns {}
+    for {set i 1} {$i <= $k} {incr i} {
+        set devices {}
+        foreach row {n p} {
+            set count [dict get $counts $row]
+            set index [expr {$single eq "last" ? $i - $k + $count : $i}]
+            set suffix [expr {$count > 1 ? "_f$index" : ""}]
+            foreach part {d c} net [list $data [set ${row}_clock]] {
+                dict set devices $row$part [expr {$index < 1 || $index > $count ? "" :
+                    [list ${prefix}_$row$part$suffix $net [dict get $fingers $row]]}]
+            }
+        }
+        set data_column ${prefix}_d.[incr ::serial]
+        set clock_name ${prefix}_c.[incr ::serial]
+        set data_step [list hd::col_gate $data_column [dict get $devices nd] [dict get $devices pd] {*}$data_options]
+        set clock_step [list hd::col_tgate $clock_name [dict get $devices nc] [dict get $devices pc] {*}$clock_options]
+        if {($from eq "rail") == ($i % 2 == 1)} {
+            {*}$data_step
+            lappend clock_columns {*}[{*}$clock_step]
+            slot $out 0
+        } else {
+            lappend clock_columns {*}[{*}$clock_step]
+            {*}$data_step
+            slot rail 1
+        }
+        lappend data_columns $data_column
+    }
+    return [list $data_columns $clock_columns]
+}

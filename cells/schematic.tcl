@@ -159,11 +159,45 @@ proc zedet::cells::load_sizes {path} {
 # Device list with fingers. Each entry is a dict with name, device, type, drain,
 # gate, source, bulk, model and width. An unfolded device keeps its own name and a
 # folded one becomes NAME_f1, NAME_f2 and so on.
+# Internal nets of two-device series stacks whose devices both fold into the same number of
+# fingers: {net count}. Each finger pair of such a stack gets its own internal net, because the
+# layout draws every finger pair as a stack of its own.
+proc zedet::cells::split_stacks {topology sizes} {
+    set widths [dict get $sizes width]
+    set ports [expr {[dict exists $topology ports] ? [dict get $topology ports] : {}}]
+    set gates {}
+    set ends {}
+    foreach {name type drain gate source key} [dict get $topology devices] {
+        dict set gates $gate 1
+        foreach net [list $drain $source] {
+            dict lappend ends $net $name
+        }
+    }
+    set counts {}
+    foreach {name type drain gate source key} [dict get $topology devices] {
+        if {[dict exists $widths $key]} {
+            dict set counts $name [lindex [fold $type [dict get $widths $key] $name] 0]
+        }
+    }
+    set split {}
+    dict for {net names} $ends {
+        if {$net in $ports || [dict exists $gates $net] || [llength $names] != 2} continue
+        lassign $names first second
+        if {$first eq $second || ![dict exists $counts $first] || ![dict exists $counts $second]} continue
+        set count [dict get $counts $first]
+        if {$count > 1 && $count == [dict get $counts $second]} {
+            dict set split $net $count
+        }
+    }
+    return $split
+}
+
 proc zedet::cells::devices {topology sizes} {
     variable bulk
     set widths [dict get $sizes width]
     set result {}
     set names {}
+    set split [split_stacks $topology $sizes]
     foreach {name type drain gate source key} [dict get $topology devices] {
         check_type $type $name
         if {![dict exists $widths $key]} {
@@ -183,8 +217,15 @@ proc zedet::cells::devices {topology sizes} {
                 error "device name $finger is used twice"
             }
             lappend names $finger
+            set ends [list $drain $source]
+            if {$count > 1} {
+                set ends [lmap net $ends {
+                    expr {[dict exists $split $net] ? "${net}_f[llength [lsearch -all $names ${name}_f*]]" : $net}
+                }]
+            }
+            lassign $ends finger_drain finger_source
             lappend result [dict create name $finger device $name type $type \
-                drain $drain gate $gate source $source bulk [dict get $bulk $type] \
+                drain $finger_drain gate $gate source $finger_source bulk [dict get $bulk $type] \
                 model $model width $finger_width]
         }
     }
