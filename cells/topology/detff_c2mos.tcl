@@ -52,21 +52,24 @@ dict set topology devices {
 # and {wire VALUE} for the wiring of the node in fF. Clock gates of clocked inverters are counted
 # as gate loads, as the keepers' clock gates are in Topology A.
 # The merge reads SR and SF rather than SRB and SFB, so M = !D and one output inverter drives Q.
-# The sizer predicts 478 ps of clock-to-Q at ss_125C_1v60 for this against 500 ps for reading
-# SRB through two output inverters, because the extra stage costs more parasitic delay than its
-# effort saves on a 10 fF load.
-# The clock path is sized at equal effort. Least-delay sizing does not settle on this topology
-# (the merge size and the latch clock loads on CKN chase each other round a three-round cycle),
-# and equal effort predicts less delay than the damped least-delay result would.
+# The sizer predicts 800 ps of clock-to-Q at ss_125C_1v60 for this against 803 ps for reading
+# SRB through two output inverters, and SR then needs no met1 line past the merge.
+# The clock path is sized at equal effort. Least-delay sizing does not settle here, because the
+# merge's clock gates load CKN and CKP, and the least-delay merge size jumps between its clamp and
+# about six times that as those loads move, so the rounds never meet.
 # The merge stage's clock pin (clkinv_1 CLK) is one n device, but CKP also gates the p clock
 # device of the other merge clocked inverter, which is off the path. Stage 2 carries that as a
 # branch of 1 + muxck_p / muxck_n = 1 + 0.42 / 0.36. In the same way DB gates the data devices
 # of both latch input clocked inverters, so the input inverter has a branch of 2.
+# The wire loads are each node's wiring, read off the extraction of the first drawing (signoff
+# extract at commit 66fce90, parasitics c). The 1.2 fF of CKN to CKP coupling is counted twice on
+# each, because the two swing in opposite directions. pin_wire is the CLK net's own wiring there.
 # The forward inverters drive only their keepers' data gates and lie on no timed path, so they
 # stay at the minimum with the keepers.
 dict set topology paths {
     clk_to_q {
         pin CLK
+        pin_wire 0.35
         rule equal_effort
         merge 3
         load {{fF 10}}
@@ -74,25 +77,25 @@ dict set topology paths {
             {from CLK to CKN gate sky130_fd_sc_hd__inv_1 pin A branch 1
                 sets {clk1_n X0 clk1_p X1}
                 fixed {{gate latck_n} {gate latck_p} {gate keep_n} {gate keep_p}
-                    {gate muxck_n} {gate muxck_p}}}
+                    {gate muxck_n} {gate muxck_p} {wire 7.2}}}
             {from CKN to CKP gate sky130_fd_sc_hd__inv_1 pin A branch 2.17
                 sets {clk2_n X0 clk2_p X1}
-                fixed {{gate latck_n} {gate latck_p} {gate keep_n} {gate keep_p}}}
+                fixed {{gate latck_n} {gate latck_p} {gate keep_n} {gate keep_p} {wire 7.3}}}
             {from CKP to M gate zedet_sc_hd__clkinv_1 pin CLK branch 1
                 sets {muxck_n clock_n muxck_p clock_p mux_n data_n mux_p data_p}
-                fixed {}}
+                fixed {{wire 2.5}}}
             {from M to Q gate sky130_fd_sc_hd__inv_1 pin A branch 1
                 sets {out_n X0 out_p X1}
-                fixed {}}
+                fixed {{wire 0.4}}}
         }
     }
     d_to_sr {
         pin D
-        load {{gate fwd_n} {gate fwd_p} {gate mux_n} {gate mux_p}}
+        load {{gate fwd_n} {gate fwd_p} {gate mux_n} {gate mux_p} {wire 2.3}}
         stages {
             {from D to DB gate sky130_fd_sc_hd__inv_1 pin A branch 2
                 sets {in_n X0 in_p X1}
-                fixed {}}
+                fixed {{wire 3.2}}}
             {from DB to SR gate zedet_sc_hd__clkinv_1 pin A branch 1
                 sets {lat_n data_n lat_p data_p latck_n clock_n latck_p clock_p}
                 fixed {}}
