@@ -139,6 +139,12 @@ proc clocked {prefix data_key clock_key data n_clock p_clock out from single dat
         dict set fingers $row $finger
     }
     set k [expr {max([dict get $counts n], [dict get $counts p])}]
+
+    # Two data gates on either side of a rail slot share one poly contact, because
+    # two contacts there leave a sliver of npc under its 0.27 um width.
+    if {$k == 2 && $from ne "rail"} {
+        lappend data_options -bridge ${prefix}_d
+    }
     start $from [expr {$from eq "rail"}]
     set data_columns {}
     set clock_columns {}
