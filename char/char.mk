@@ -37,7 +37,7 @@ $(CLKQ_RESULTS) &: build/extracted/$(CLKQ_CELL).spice build/extracted/sky130_fd_
 	@start=$$SECONDS; $(CHAR) clkq $(CLKQ_CELL) $(CLKQ_CORNERS); status=$$?; echo "time clkq: $$((SECONDS - start)) s"; exit $$status
 
 # Characterisation for the Liberty writer, one ngspice process per cell and corner, all in parallel
-CHAR_CELLS ?= zedet_sc_hd__detff_tg_1
+CHAR_CELLS ?= zedet_sc_hd__detff_tg_1 zedet_sc_hd__detff_c2mos_1
 CHAR_CORNERS := ss_125C_1v60 tt_027C_1v80 ff_n40C_1v95
 CHAR_RESULTS := $(foreach cell,$(CHAR_CELLS),$(CHAR_CORNERS:%=build/char/results/$(cell)/%.tcl))
 

@@ -26,11 +26,18 @@ namespace eval ::zedet::clkq {
     # Internal nets of each cell, as named in its extracted netlist. The merge
     # stage is timed from the clock net at the gate of the mux device that passes
     # the new level of M well: the pfet for a rising M, the nfet for a falling one.
+    # A cell with no merge_n drives Q from M through one inverter, so M moves
+    # against Q.
     variable probes [dict create \
         zedet_sc_hd__detff_tg_1 {
             clock_n ckn clock_p ckp merge m merge_n mn data_n db
             store {rise sr fall sf}
             select {rise {rise clock_n fall clock_p} fall {rise clock_p fall clock_n}}
+        } \
+        zedet_sc_hd__detff_c2mos_1 {
+            clock_n ckn clock_p ckp merge m data_n db
+            store {rise sr fall sf}
+            select {rise {rise clock_p fall clock_n} fall {rise clock_n fall clock_p}}
         } \
     ]
 
@@ -61,6 +68,22 @@ proc ::zedet::clkq::probes_of {cell} {
 
 proc ::zedet::clkq::opposite {edge} {
     return [dict get {rise fall fall rise} $edge]
+}
+
+# Nets timed at a clock event, from CLK to Q
+proc ::zedet::clkq::clock_names {cell} {
+    if {[dict exists [probes_of $cell] merge_n]} {
+        return {clk ckn ckp m mn q}
+    }
+    return {clk ckn ckp m q}
+}
+
+# Edge of M when Q moves with sense
+proc ::zedet::clkq::merge_sense {cell sense} {
+    if {[dict exists [probes_of $cell] merge_n]} {
+        return $sense
+    }
+    return [opposite $sense]
 }
 
 proc ::zedet::clkq::phase {} {
@@ -178,6 +201,7 @@ proc ::zedet::clkq::save_line {cell} {
     set probe [probes_of $cell]
     set vectors {v(clk) v(d) v(q)}
     foreach key {clock_n clock_p merge merge_n data_n} {
+        if {$key eq "merge_n" && ![dict exists $probe $key]} continue
         lappend vectors [node [dict get $probe $key]]
     }
     foreach net [dict values [dict get $probe store]] {
@@ -217,13 +241,16 @@ proc ::zedet::clkq::main_control {corner_name cell} {
         set at [expr {$index * $phase}]
         set from [expr {$at - $before}]
         set names {}
-        foreach {key vector direction} [list \
-                clk v(clk) $edge \
-                ckn [node [dict get $probe clock_n]] [opposite $edge] \
-                ckp [node [dict get $probe clock_p]] $edge \
-                m [node [dict get $probe merge]] $sense \
-                mn [node [dict get $probe merge_n]] [opposite $sense] \
-                q v(q) $sense] {
+        set crossings [list \
+            clk v(clk) $edge \
+            ckn [node [dict get $probe clock_n]] [opposite $edge] \
+            ckp [node [dict get $probe clock_p]] $edge \
+            m [node [dict get $probe merge]] [merge_sense $cell $sense]]
+        if {[dict exists $probe merge_n]} {
+            lappend crossings mn [node [dict get $probe merge_n]] [opposite $sense]
+        }
+        lappend crossings q v(q) $sense
+        foreach {key vector direction} $crossings {
             lappend lines [crossing c$index$key $vector $direction $from $half]
             lappend names "\$&c$index$key"
         }
@@ -361,8 +388,9 @@ proc ::zedet::clkq::values {words first count folder} {
     return $numbers
 }
 
-# Raw crossings and levels of one run, in seconds and volts
-proc ::zedet::clkq::parse_log {path corner_name} {
+# Raw crossings and levels of one run, in seconds and volts. names are the
+# nets that a clock line times, from CLK to Q.
+proc ::zedet::clkq::parse_log {path corner_name {names {clk ckn ckp m mn q}}} {
     variable clock_events
     variable data_events
     set folder [file dirname $path]
@@ -376,14 +404,14 @@ proc ::zedet::clkq::parse_log {path corner_name} {
         if {$kind in {clock data} && [lindex $rest 0] in {rise fall} && [lindex $rest 1] in {rise fall}} {
             set key [list $kind {*}[lrange $rest 0 1]]
             if {$kind eq "clock"} {
-                set numbers [values $words 4 8 $folder]
-                set names {clk ckn ckp m mn q}
+                set numbers [values $words 4 [expr {[llength $names] + 2}] $folder]
+                set timed $names
             } else {
                 set numbers [values $words 4 5 $folder]
-                set names {d db store}
+                set timed {d db store}
             }
             set record [dict create before [lindex $numbers end-1] after [lindex $numbers end]]
-            foreach name $names value $numbers {
+            foreach name $timed value [lrange $numbers 0 end-2] {
                 dict set record times $name $value
             }
         } elseif {$kind eq "hold" && [lindex $rest 0] in {0 1} && [lindex $rest 1] eq "settled"} {
@@ -465,14 +493,18 @@ proc ::zedet::clkq::clock_stages {record edge sense select vdd} {
     if {$delay <= 0} {
         error "clock-to-Q [ps $delay] ps at the $edge clock edge, Q $sense, is not positive"
     }
-    return [dict create \
+    set stages [dict create \
         clk_q [ps $delay] \
         clk_ckn [ps [expr {[dict get $times ckn] - [dict get $times clk]}]] \
         ckn_ckp [ps [expr {[dict get $times ckp] - [dict get $times ckn]}]] \
         select $select \
-        select_m [ps [expr {[dict get $times m] - [dict get $times $select]}]] \
-        m_mn [ps [expr {[dict get $times mn] - [dict get $times m]}]] \
-        mn_q [ps [expr {[dict get $times q] - [dict get $times mn]}]]]
+        select_m [ps [expr {[dict get $times m] - [dict get $times $select]}]]]
+    if {![dict exists $times mn]} {
+        return [dict set stages m_q [ps [expr {[dict get $times q] - [dict get $times m]}]]]
+    }
+    dict set stages m_mn [ps [expr {[dict get $times mn] - [dict get $times m]}]]
+    dict set stages mn_q [ps [expr {[dict get $times q] - [dict get $times mn]}]]
+    return $stages
 }
 
 # CKP's crossing less CKN's, in ps, so a positive skew is CKP behind
@@ -748,7 +780,7 @@ proc ::zedet::clkq::run {cell corners} {
 
     set sources [list [netlist_path $cell] [netlist_path $shaper]]
     foreach corner_name $corners folder $folders {
-        set parsed [parse_log [file join $folder ngspice.log] $corner_name]
+        set parsed [parse_log [file join $folder ngspice.log] $corner_name [clock_names $cell]]
         set results [results $parsed $corner_name $cell]
         dict set results seconds [dict get $done $folder seconds]
         set path [result_path $cell $corner_name]

@@ -57,6 +57,10 @@ namespace eval ::zedet::char::detff {
             edges {rise fall}
             storage {rise sr fall sf}
         }
+        zedet_sc_hd__detff_c2mos_1 {
+            edges {rise fall}
+            storage {rise sr fall sf}
+        }
         sky130_fd_sc_hd__dfxtp_1 {
             edges {rise}
             storage {rise a_466_413 fall a_1059_315}
@@ -91,6 +95,7 @@ namespace eval ::zedet::char::detff {
     variable first_seed_ps 0
 
     dict set ::zedet::char::kinds zedet_sc_hd__detff_tg_1 detff
+    dict set ::zedet::char::kinds zedet_sc_hd__detff_c2mos_1 detff
     dict set ::zedet::char::kinds sky130_fd_sc_hd__dfxtp_1 detff
 }
 

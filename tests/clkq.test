@@ -402,8 +402,8 @@ test clkq-nets-missing {a cell without the falling-edge storage net fails} -setu
 } -returnCodes error -match glob -result {*has no net sf, which the clock-to-Q bench probes}
 
 test clkq-cell-unknown {a cell with no probes fails} -body {
-    zedet::clkq::probes_of zedet_sc_hd__detff_c2mos_1
-} -returnCodes error -match glob -result {no clock-to-Q probes for zedet_sc_hd__detff_c2mos_1*}
+    zedet::clkq::probes_of zedet_sc_hd__nocell_1
+} -returnCodes error -match glob -result {no clock-to-Q probes for zedet_sc_hd__nocell_1*}
 
 test clkq-bracket-fit {a bracket reaching half a phase fails} -setup {
     set saved_bench $zedet::clkq::bench
