@@ -465,4 +465,57 @@ test clkq-run-corners {each corner runs in its own folder and process, and an em
     set zedet::char::netlist_folder $saved_netlists
 } -result {1 1 3 {ff_n40C_1v95 ff_n40C_1v95.cir ss_125C_1v60 ss_125C_1v60.cir tt_027C_1v80 tt_027C_1v80.cir}}
 
+# One output inverter
+
+set one zedet_sc_hd__detff_c2mos_1
+
+# The good log with the mn crossing taken out of every clock line
+proc one_inverter_case {name} {
+    set lines {}
+    foreach line [split [read_text [file join $::cases good ngspice.log]] \n] {
+        if {[regexp {^zedet \S+ clock } $line]} {
+            set line [join [lreplace [split $line] 9 9] " "]
+        }
+        lappend lines $line
+    }
+    set path [file join $::work $name ngspice.log]
+    write_text $path [join $lines \n]
+    return $path
+}
+
+test clkq-one-inverter-names {a cell with no merge_n is timed at M and Q, with M against Q} -body {
+    list [zedet::clkq::clock_names $one] [zedet::clkq::clock_names $cell] \
+        [zedet::clkq::merge_sense $one rise] [zedet::clkq::merge_sense $one fall] \
+        [zedet::clkq::merge_sense $cell rise]
+} -result {{clk ckn ckp m q} {clk ckn ckp m mn q} fall rise rise}
+
+test clkq-one-inverter-log {five crossings a clock line give the stages up to M and M to Q} -body {
+    set parsed [zedet::clkq::parse_log [one_inverter_case one] tt_027C_1v80 [zedet::clkq::clock_names $one]]
+    zedet::clkq::clock_stages [dict get $parsed clock rise rise] rise rise ckp 1.8
+} -result {clk_q 443.3 clk_ckn 66.0 ckn_ckp 243.0 select ckp select_m -54.8 m_q 189.1}
+
+test clkq-one-inverter-six-crossings {a clock line with the mn crossing fails for a one-inverter cell} -body {
+    zedet::clkq::parse_log [file join $cases good ngspice.log] tt_027C_1v80 [zedet::clkq::clock_names $one]
+} -returnCodes error -match glob -result {*unparsed line "tt_027C_1v80 clock*}
+
+test clkq-one-inverter-five-for-two {a clock line of five crossings fails for the two-inverter cell} -body {
+    zedet::clkq::parse_log [one_inverter_case two] tt_027C_1v80 [zedet::clkq::clock_names $cell]
+} -returnCodes error -match glob -result {*unparsed line "tt_027C_1v80 clock*}
+
+test clkq-one-inverter-deck {the deck of a one-inverter cell saves and times no mn and takes M against Q} -setup {
+    set zedet::char::netlist_folder [file join $work one_netlists]
+    file mkdir $zedet::char::netlist_folder
+    write_text [file join $zedet::char::netlist_folder sky130_fd_sc_hd__inv_1.spice] \
+        "* ports only\n.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends sky130_fd_sc_hd__inv_1\n"
+    write_text [file join $zedet::char::netlist_folder $one.spice] \
+        "* stand-in\n.subckt $one CLK D VGND VNB VPB VPWR Q\nCw0 ckn ckp m db sr sf 1f\n.ends $one\n"
+} -body {
+    set lines [zedet::clkq::main_control tt_027C_1v80 $one]
+    list [string match *mn* [zedet::clkq::save_line $one]] \
+        [llength [lsearch -all $lines {meas tran c2mn *}]] \
+        [lindex [lsearch -inline $lines {meas tran c2m *}] 5]
+} -cleanup {
+    set zedet::char::netlist_folder $saved_netlists
+} -result {0 0 fall=1}
+
 cleanupTests

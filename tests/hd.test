@@ -280,4 +280,67 @@ test hd-engine-diffusion-gap {after a break the next strip keeps 0.27 um of fiel
     expr {[hd::col_x s3] - [hd::col_x s2] >= 0.52 - 1e-9}
 } -result 1
 
+# Topology B and its clocked stacks
+
+proc row_test::draw_c2mos {{changes {}}} {
+    variable root
+    set sizes [zedet::cells::load_sizes [file join $root views sizes zedet_sc_hd__detff_c2mos_1.tcl]]
+    foreach {key width} $changes {
+        dict set sizes width $key $width
+    }
+    set ::sizes $sizes
+    set here [pwd]
+    cd $root
+    set failed [catch {uplevel #0 {source cells/layout/zedet_sc_hd__detff_c2mos_1.tcl}} message]
+    cd $here
+    if {$failed} { error $message }
+    return $hd::sites
+}
+
+proc row_test::c2mos_schematic_fingers {{changes {}}} {
+    variable root
+    set topology [zedet::cells::load_topology [file join $root cells topology detff_c2mos.tcl]]
+    set sizes [zedet::cells::load_sizes [file join $root views sizes zedet_sc_hd__detff_c2mos_1.tcl]]
+    foreach {key width} $changes {
+        dict set sizes width $key $width
+    }
+    return [lsort [lmap device [zedet::cells::devices $topology $sizes] {
+        list [dict get $device name] [dict get $device width]
+    }]]
+}
+
+test hd-row-c2mos-sites {Topology B draws in 36 sites from its sizes} -body {
+    row_test::draw_c2mos
+} -result 36
+
+test hd-row-c2mos-fingers {Topology B draws every finger its schematic has} -body {
+    row_test::draw_c2mos
+    expr {[row_test::drawn_fingers] eq [row_test::c2mos_schematic_fingers]}
+} -result 1
+
+test hd-clocked-two-fingers {a latch stack of 1.30 um n devices folds into two drawn fingers} -body {
+    set changes {lat_n 1.30 latck_n 1.30}
+    row_test::draw_c2mos $changes
+    expr {[row_test::drawn_fingers] eq [row_test::c2mos_schematic_fingers $changes]}
+} -result 1
+
+test hd-clocked-three-fingers {a latch stack of 1.305 um n devices would need three fingers and is refused} -body {
+    row_test::draw_c2mos {lat_n 1.305 latck_n 1.305}
+} -returnCodes error -result {hd: clocked stack lr folds its n devices into 3 fingers; two are drawn at most}
+
+test hd-clocked-unequal-data-wider {a stack whose data device is wider than its clock device is refused} -body {
+    row_test::draw_c2mos {lat_p 0.93 latck_p 0.905}
+} -returnCodes error -match glob -result {hd: clocked stack lr has p devices of unequal width (0.93 and 0.905 um)}
+
+test hd-clocked-unequal-clock-wider {a stack whose clock device is wider than its data device is refused} -body {
+    row_test::draw_c2mos {lat_p 0.905 latck_p 0.93}
+} -returnCodes error -match glob -result {hd: clocked stack lr has p devices of unequal width (0.905 and 0.93 um)}
+
+test hd-clocked-missing-width {a stack with a size key missing from the sizes is refused} -body {
+    set ::sizes [dict create width {keep_n 0.36 keep_p 0.42}]
+    hd::row_clear
+    set ::last ""
+    clocked kr keep keepck SRB CKP CKN SR rail first {} {}
+} -returnCodes error -result {hd: the sizes have no width for size key "keepck_n"}
+
 cleanupTests

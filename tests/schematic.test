@@ -291,5 +291,67 @@ test schematic-usage {wrong argument count prints usage and fails} -body {
     list $code $message
 } -result {2 {usage: tclsh cells/schematic.tcl CELL TOPOLOGY SIZES OUT}}
 
+# Series stacks of folded devices
+
+# Devices of an inline topology with a two-device n stack from Y to VGND
+# through x, as "name drain source" per finger
+proc stack_ends {widths {extra {}}} {
+    set topology [dict create ports {A B Y VGND VNB} devices [concat {
+        top_n nfet Y  A x    top_n
+        bot_n nfet x  B VGND bot_n
+    } $extra]]
+    set sizes [dict create width $widths]
+    return [lmap device [zedet::cells::devices $topology $sizes] {
+        list [dict get $device name] [dict get $device drain] [dict get $device source]
+    }]
+}
+
+test schematic-stack-at-limit {a 0.65 um stack is one finger and keeps its internal net} -body {
+    stack_ends {top_n 0.65 bot_n 0.65}
+} -result {{top_n Y x} {bot_n x VGND}}
+
+test schematic-stack-just-past {a 0.655 um stack folds and each finger pair gets its own internal net} -body {
+    stack_ends {top_n 0.655 bot_n 0.655}
+} -result {{top_n_f1 Y x_f1} {top_n_f2 Y x_f2} {bot_n_f1 x_f1 VGND} {bot_n_f2 x_f2 VGND}}
+
+test schematic-stack-top-folds-more {a stack whose top device alone folds keeps one internal net} -body {
+    stack_ends {top_n 0.70 bot_n 0.50}
+} -result {{top_n_f1 Y x} {top_n_f2 Y x} {bot_n x VGND}}
+
+test schematic-stack-bottom-folds-more {a stack whose bottom device alone folds keeps one internal net} -body {
+    stack_ends {top_n 0.50 bot_n 0.70}
+} -result {{top_n Y x} {bot_n_f1 x VGND} {bot_n_f2 x VGND}}
+
+test schematic-stack-three-devices {an internal net that a third device reaches is not split} -body {
+    stack_ends {top_n 0.70 bot_n 0.70 side_n 0.36} {side_n nfet x A VGND side_n}
+} -result {{top_n_f1 Y x} {top_n_f2 Y x} {bot_n_f1 x VGND} {bot_n_f2 x VGND} {side_n x VGND}}
+
+test schematic-stack-port {a port between two folded devices is not split} -body {
+    set topology [dict create ports {A B Y VGND VNB} devices {
+        top_n nfet Y A B    top_n
+        bot_n nfet B A VGND bot_n
+    }]
+    lmap device [zedet::cells::devices $topology [dict create width {top_n 0.70 bot_n 0.70}]] {
+        list [dict get $device name] [dict get $device drain] [dict get $device source]
+    }
+} -result {{top_n_f1 Y B} {top_n_f2 Y B} {bot_n_f1 B VGND} {bot_n_f2 B VGND}}
+
+test schematic-stack-garbled-width {a stack with a width that is not a number fails} -body {
+    stack_ends {top_n 0.7x bot_n 0.70}
+} -returnCodes error -match glob -result {*top_n*not a positive number*}
+
+test schematic-stack-missing-width {a stack with a size key missing from the sizes fails} -body {
+    stack_ends {top_n 0.70}
+} -returnCodes error -match glob -result {*bot_n*no width for size key*}
+
+test schematic-c2mos-latch-fingers {the folded latch input stacks of Topology B have one internal net per finger} -body {
+    set topology [zedet::cells::load_topology [file join $root cells topology detff_c2mos.tcl]]
+    set sizes [zedet::cells::load_sizes [file join $root views sizes zedet_sc_hd__detff_c2mos_1.tcl]]
+    lmap device [zedet::cells::devices $topology $sizes] {
+        if {![string match lr_n* [dict get $device name]]} continue
+        list [dict get $device name] [dict get $device drain] [dict get $device source]
+    }
+} -result {{lr_nc_f1 SR br_f1} {lr_nc_f2 SR br_f2} {lr_nd_f1 br_f1 VGND} {lr_nd_f2 br_f2 VGND}}
+
 cleanupTests
 }
