@@ -91,6 +91,7 @@ only under USE_POWER_PINS, as in the kit's models.
 | cell | state |
 |---|---|
 | zedet_sc_hd__detff_tg_1 | Topology A: transmission-gate latch pair merged by a transmission-gate mux, sized by logical effort at ss_125C_1v60 (28 sites) |
+| zedet_sc_hd__detff_c2mos_1 | Topology B: C2MOS clocked-inverter latch pair merged by two clocked inverters onto one output inverter, sized by logical effort at ss_125C_1v60 (36 sites) |
 | zedet_sc_hd__clkinv_1 | clocked inverter with a three-state output, drawn at unit size for the fits (5 sites) |
 | zedet_sc_hd__tgmux2i_1 | inverting transmission-gate mux, drawn at unit size for the fits (9 sites) |
 
