@@ -27,7 +27,8 @@ namespace eval ::zedet::clkq {
     # stage is timed from the clock net at the gate of the mux device that passes
     # the new level of M well: the pfet for a rising M, the nfet for a falling one.
     # A cell with no merge_n drives Q from M through one inverter, so M moves
-    # against Q.
+    # against Q. The store nets hold the bit inverted, as SRB and SFB do in
+    # Topology B.
     variable probes [dict create \
         zedet_sc_hd__detff_tg_1 {
             clock_n ckn clock_p ckp merge m merge_n mn data_n db
@@ -36,7 +37,7 @@ namespace eval ::zedet::clkq {
         } \
         zedet_sc_hd__detff_c2mos_1 {
             clock_n ckn clock_p ckp merge m data_n db
-            store {rise sr fall sf}
+            store {rise srb fall sfb}
             select {rise {rise clock_p fall clock_n} fall {rise clock_n fall clock_p}}
         } \
     ]

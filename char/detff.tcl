@@ -47,7 +47,14 @@ namespace eval ::zedet::char::detff {
     # Each cell: the clock edges that capture, and the storage nets of the
     # latches that close at the rising and at the falling clock edge, as named
     # in the extracted netlist, each holding its bit inverted. In the kit's
-    # single-edge dfxtp_1 these are the master and the slave.
+    # single-edge dfxtp_1 these are the master and the slave. Topology B's SR
+    # and SF hold the bit true, so its keepers' data nets SRB and SFB are named,
+    # and SR and SF are listed as complements. A nodeset on SRB alone once let
+    # the operating point settle in the other state of latch F at ff_n40C_1v95,
+    # so each complement is set to the opposite rail as well.
+    # Topology B's output inverter is at the template minimum, and at 0.03 pF
+    # Q had not settled within the 1.0 ns pace at tt_027C_1v80, so it brings
+    # longer paces.
     #
     # A cell may bring its own grid and bench entries. dfxtp_1 takes the kit's
     # index grids, with 0.5 ns and 5 fF added to the delay grid because the
@@ -59,7 +66,11 @@ namespace eval ::zedet::char::detff {
         }
         zedet_sc_hd__detff_c2mos_1 {
             edges {rise fall}
-            storage {rise sr fall sf}
+            storage {rise srb fall sfb}
+            complements {rise sr fall sf}
+            bench {
+                pace_ns {ss_125C_1v60 2.4 tt_027C_1v80 1.8 ff_n40C_1v95 1.4}
+            }
         }
         sky130_fd_sc_hd__dfxtp_1 {
             edges {rise}
@@ -213,10 +224,32 @@ proc ::zedet::char::detff::number {value} {
 
 # Circuit
 
+# Nodeset of the storage nets at the nrise and nfall parameters, and of any
+# complements at the opposite rail
+proc ::zedet::char::detff::nodeset_terms {cell} {
+    variable cells
+    set storage [storage_of $cell]
+    set terms [list "v(xdut.[dict get $storage rise])={nrise}" "v(xdut.[dict get $storage fall])={nfall}"]
+    if {[dict exists $cells $cell complements]} {
+        set complements [dict get $cells $cell complements]
+        foreach edge {rise fall} {
+            if {![dict exists $complements $edge]} {
+                error "complements of $cell name no net for the $edge latch"
+            }
+            lappend terms "v(xdut.[dict get $complements $edge])={vdd-n$edge}"
+        }
+    }
+    return [join $terms " "]
+}
+
 proc ::zedet::char::detff::circuit {corner_name cell folder} {
     set path [netlist_path $cell]
     set nets [netlist_nets $path]
-    foreach net [dict values [storage_of $cell]] {
+    set held [dict values [storage_of $cell]]
+    if {[dict exists $::zedet::char::detff::cells $cell complements]} {
+        lappend held {*}[dict values [dict get $::zedet::char::detff::cells $cell complements]]
+    }
+    foreach net $held {
         if {![dict exists $nets $net]} {
             error "netlist $path has no net $net, which the leakage runs hold"
         }
@@ -241,7 +274,7 @@ proc ::zedet::char::detff::circuit {corner_name cell folder} {
         "Vd d 0 pwl(0 {ldata} 1n {ldata})" \
         "Xdut $connections $cell" \
         "Cload q 0 5f" \
-        ".nodeset v(xdut.[dict get $storage rise])={nrise} v(xdut.[dict get $storage fall])={nfall}" \
+        ".nodeset [nodeset_terms $cell]" \
         ".end"] \n]\n
 }
 

@@ -553,6 +553,52 @@ test char-deck-storage-net {a netlist without a storage net fails} -setup {
     set zedet::char::netlist_folder $saved_netlists
 } -returnCodes error -match glob -result {netlist *zedet_sc_hd__detff_tg_1.spice has no net sf, which the leakage runs hold}
 
+# Topology B holds SRB and SFB, with SR and SF set to the opposite rail
+proc c2mos_stand_in {folder nets} {
+    write_text [file join $folder zedet_sc_hd__detff_c2mos_1.spice] \
+        "* stand-in\n.subckt zedet_sc_hd__detff_c2mos_1 CLK D VGND VNB VPB VPWR Q\nCw0 [join $nets { }] 1f\n.ends\n"
+    return $folder
+}
+
+test char-deck-complements {the complements of the storage nets are set to the opposite rail} -setup {
+    set zedet::char::netlist_folder [c2mos_stand_in [file join $work netlists_b] {srb sfb sr sf}]
+} -body {
+    set text [zedet::char::detff::circuit $corner zedet_sc_hd__detff_c2mos_1 [file join $work deck_b]]
+    regexp -inline -line {^\.nodeset .*$} $text
+} -cleanup {
+    set zedet::char::netlist_folder $saved_netlists
+} -result {{.nodeset v(xdut.srb)={nrise} v(xdut.sfb)={nfall} v(xdut.sr)={vdd-nrise} v(xdut.sf)={vdd-nfall}}}
+
+test char-deck-complement-net {a netlist without a complement net fails} -setup {
+    set zedet::char::netlist_folder [c2mos_stand_in [file join $work netlists_b_sf] {srb sfb sr}]
+} -body {
+    zedet::char::detff::circuit $corner zedet_sc_hd__detff_c2mos_1 [file join $work deck_b]
+} -cleanup {
+    set zedet::char::netlist_folder $saved_netlists
+} -returnCodes error -match glob -result {netlist *zedet_sc_hd__detff_c2mos_1.spice has no net sf, which the leakage runs hold}
+
+test char-deck-complement-edge {complements that name no net for one latch fail} -setup {
+    set saved_cells $zedet::char::detff::cells
+    dict set zedet::char::detff::cells zedet_sc_hd__detff_c2mos_1 complements {rise sr}
+} -body {
+    zedet::char::detff::nodeset_terms zedet_sc_hd__detff_c2mos_1
+} -cleanup {
+    set zedet::char::detff::cells $saved_cells
+} -returnCodes error -result {complements of zedet_sc_hd__detff_c2mos_1 name no net for the fall latch}
+
+test char-pace-own {Topology B brings its own pace and Topology A keeps the bench's} -setup {
+    set saved_current $zedet::char::detff::current
+} -body {
+    set paces {}
+    foreach flop {zedet_sc_hd__detff_c2mos_1 zedet_sc_hd__detff_tg_1} {
+        zedet::char::detff::use_cell $flop
+        lappend paces [zedet::char::detff::pace tt_027C_1v80]
+    }
+    set paces
+} -cleanup {
+    set zedet::char::detff::current $saved_current
+} -result {1.8 1.0}
+
 test char-deck-delay-edges {each slew of a delay run measures Q rising and falling on both clock edges} -body {
     set plan [zedet::char::detff::delay_plan $corner 0.005]
     set kinds {}

@@ -508,7 +508,7 @@ test clkq-one-inverter-deck {the deck of a one-inverter cell saves and times no 
     write_text [file join $zedet::char::netlist_folder sky130_fd_sc_hd__inv_1.spice] \
         "* ports only\n.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends sky130_fd_sc_hd__inv_1\n"
     write_text [file join $zedet::char::netlist_folder $one.spice] \
-        "* stand-in\n.subckt $one CLK D VGND VNB VPB VPWR Q\nCw0 ckn ckp m db sr sf 1f\n.ends $one\n"
+        "* stand-in\n.subckt $one CLK D VGND VNB VPB VPWR Q\nCw0 ckn ckp m db srb sfb 1f\n.ends $one\n"
 } -body {
     set lines [zedet::clkq::main_control tt_027C_1v80 $one]
     list [string match *mn* [zedet::clkq::save_line $one]] \

@@ -53,17 +53,18 @@ dict set topology devices {
 # as gate loads, as the keepers' clock gates are in Topology A.
 # The merge reads SR and SF rather than SRB and SFB, so M = !D and one output inverter drives Q.
 # The sizer predicts 800 ps of clock-to-Q at ss_125C_1v60 for this against 803 ps for reading
-# SRB through two output inverters, and SR then needs no met1 line past the merge.
+# SRB through two output inverters.
 # The clock path is sized at equal effort. Least-delay sizing does not settle here, because the
 # merge's clock gates load CKN and CKP, and the least-delay merge size jumps between its clamp and
 # about six times that as those loads move, so the rounds never meet.
 # The merge stage's clock pin (clkinv_1 CLK) is one n device, but CKP also gates the p clock
 # device of the other merge clocked inverter, which is off the path. Stage 2 carries that as a
-# branch of 1 + muxck_p / muxck_n = 1 + 0.42 / 0.36. In the same way DB gates the data devices
-# of both latch input clocked inverters, so the input inverter has a branch of 2.
+# branch of 1 + muxck_p / muxck_n at the leaf's ratio, 1 + 0.42 / 0.36. In the same way DB gates
+# the data devices of both latch input clocked inverters, so the input inverter has a branch of 2.
 # The wire loads are each node's wiring, read off the extraction of the first drawing (signoff
-# extract at commit 66fce90, parasitics c). The 1.2 fF of CKN to CKP coupling is counted twice on
-# each, because the two swing in opposite directions. pin_wire is the CLK net's own wiring there.
+# extract of the layout of commit 468326d, parasitics c). The 1.2 fF of CKN to CKP coupling is
+# counted twice on each, because the two swing in opposite directions. pin_wire is the CLK net's
+# own wiring there.
 # The forward inverters drive only their keepers' data gates and lie on no timed path, so they
 # stay at the minimum with the keepers.
 dict set topology paths {
