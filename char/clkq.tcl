@@ -28,7 +28,9 @@ namespace eval ::zedet::clkq {
     # the new level of M well: the pfet for a rising M, the nfet for a falling one.
     # A cell with no merge_n drives Q from M through one inverter, so M moves
     # against Q. The store nets hold the bit inverted, as SRB and SFB do in
-    # Topology B.
+    # Topology B. A cell may bring its own hold bracket: Topology B's D path is
+    # slower than its clock path, and at ss_125C_1v60 a stored 0 still held with
+    # D returning 232 ps ahead of the edge, below the bench's bracket.
     variable probes [dict create \
         zedet_sc_hd__detff_tg_1 {
             clock_n ckn clock_p ckp merge m merge_n mn data_n db
@@ -39,6 +41,7 @@ namespace eval ::zedet::clkq {
             clock_n ckn clock_p ckp merge m data_n db
             store {rise srb fall sfb}
             select {rise {rise clock_p fall clock_n} fall {rise clock_n fall clock_p}}
+            hold_bracket_ps {-1024 1024}
         } \
     ]
 
@@ -91,6 +94,14 @@ proc ::zedet::clkq::phase {} {
     return [bench_get phase_ns]
 }
 
+proc ::zedet::clkq::hold_bracket {cell} {
+    set probe [probes_of $cell]
+    if {[dict exists $probe hold_bracket_ps]} {
+        return [dict get $probe hold_bracket_ps]
+    }
+    return [bench_get hold_bracket_ps]
+}
+
 # Every probed net must be a net of the extracted cell, so a renamed net fails
 # here and not as a measure of an empty vector.
 proc ::zedet::clkq::check_nets {cell} {
@@ -98,7 +109,7 @@ proc ::zedet::clkq::check_nets {cell} {
     subckt_ports $path $cell
     set nets [netlist_nets $path]
     set probe [probes_of $cell]
-    set wanted [list {*}[dict values [dict remove $probe store select]] \
+    set wanted [list {*}[dict values [dict remove $probe store select hold_bracket_ps]] \
         {*}[dict values [dict get $probe store]]]
     foreach net $wanted {
         if {![dict exists $nets $net]} {
@@ -108,8 +119,8 @@ proc ::zedet::clkq::check_nets {cell} {
 }
 
 # Hold offsets must keep the D ramp in order and leave time for Q to settle.
-proc ::zedet::clkq::check_bracket {} {
-    lassign [bench_get hold_bracket_ps] low high
+proc ::zedet::clkq::check_bracket {{cell ""}} {
+    lassign [expr {$cell eq "" ? [bench_get hold_bracket_ps] : [hold_bracket $cell]}] low high
     set phase [expr {[phase] * 1000.0}]
     set ramp [sweep_get ramp_ps]
     if {!($low < $high)} {
@@ -328,7 +339,7 @@ proc ::zedet::clkq::hold_control {corner_name cell bit} {
     set stop [expr {$edge + [bench_get hold_stop] * $phase}]
     set from [expr {$edge - [bench_get before] * $phase}]
     set sense [expr {$bit ? "rise" : "fall"}]
-    lassign [bench_get hold_bracket_ps] low high
+    lassign [hold_bracket $cell] low high
 
     set lines [list "echo \"zedet $corner_name step hold$bit\"" \
         "alterparam dfirst = [expr {!$bit}]" \
@@ -683,7 +694,7 @@ proc ::zedet::clkq::results {parsed corner_name cell} {
 
     foreach bit {0 1} {
         if {[catch {hold_search [dict get $parsed hold $bit settled] [dict get $parsed hold $bit trial] \
-                $bit $vdd [bench_get hold_bracket_ps] [bench_get halvings] [bench_get growth]} hold]} {
+                $bit $vdd [hold_bracket $cell] [bench_get halvings] [bench_get growth]} hold]} {
             error "$corner_name $cell: $hold"
         }
         dict set results hold_falling $bit $hold
@@ -770,7 +781,7 @@ proc ::zedet::clkq::run {cell corners} {
     variable shaper
     require_netlists [list $shaper $cell]
     check_nets $cell
-    check_bracket
+    check_bracket $cell
     foreach corner_name $corners { corner_get $corner_name vdd }
 
     set folders {}

@@ -42,6 +42,7 @@ namespace eval ::zedet::char::detff {
         pulse_slew_ns       0.15 \
         pulse_bracket_ps    1024 \
         pulse_halvings      10 \
+        leakage_ns          10 \
     ]
 
     # Each cell: the clock edges that capture, and the storage nets of the
@@ -51,7 +52,12 @@ namespace eval ::zedet::char::detff {
     # and SF hold the bit true, so its keepers' data nets SRB and SFB are named,
     # and SR and SF are listed as complements. A nodeset on SRB alone once let
     # the operating point settle in the other state of latch F at ff_n40C_1v95,
-    # so each complement is set to the opposite rail as well.
+    # so each complement is set to the opposite rail as well. Even so, at
+    # ff_n40C_1v95 the operating point with CLK high and latch R holding a 1
+    # did not converge from the nodeset, and ngspice's gmin stepping then
+    # settled latch R at 0, although a transient holds that state for 2 us.
+    # A cell with leakage tran therefore holds its storage nets by .ic and
+    # takes each leakage state at the end of a short transient.
     # Topology B's output inverter is at the template minimum, and at 0.03 pF
     # Q had not settled within the 1.0 ns pace at tt_027C_1v80, so it brings
     # longer paces.
@@ -68,6 +74,7 @@ namespace eval ::zedet::char::detff {
             edges {rise fall}
             storage {rise srb fall sfb}
             complements {rise sr fall sf}
+            leakage tran
             bench {
                 pace_ns {ss_125C_1v60 2.4 tt_027C_1v80 1.8 ff_n40C_1v95 1.4}
             }
@@ -275,6 +282,7 @@ proc ::zedet::char::detff::circuit {corner_name cell folder} {
         "Xdut $connections $cell" \
         "Cload q 0 5f" \
         ".nodeset [nodeset_terms $cell]" \
+        {*}[expr {[dict exists $::zedet::char::detff::cells $cell leakage] ? [list ".ic [nodeset_terms $cell]"] : {}}] \
         ".end"] \n]\n
 }
 
@@ -807,9 +815,18 @@ proc ::zedet::char::detff::near_expression {vector bit vdd share} {
 }
 
 # Leakage in each state of CLK, D and the stored bit, by operating point.
-# The latch that is open follows D, and the closed one is set by nodeset.
+# The latch that is open follows D, and the closed one is set by nodeset. For
+# a cell with leakage tran, the state is held by .ic and read at the end of a
+# transient of leakage_ns.
 proc ::zedet::char::detff::leakage_lines {corner_name} {
     set vdd [corner_get $corner_name vdd]
+    set mode [cell_entry leakage]
+    if {$mode ni {{} tran}} {
+        error "leakage \"$mode\" is neither empty nor tran"
+    }
+    set run [expr {$mode eq "tran" ? [list reset "tran 1p [bench_get leakage_ns]n 0 [bench_get max_step_ps]p" \
+        "let last = length(v(q)) - 1"] : {reset op}}]
+    set at [expr {$mode eq "tran" ? "\[last\]" : ""}]
     set lines {}
     foreach clock {0 1} {
         foreach data {0 1} {
@@ -818,9 +835,9 @@ proc ::zedet::char::detff::leakage_lines {corner_name} {
                 set fall [rail [fall_latch_bit $clock $data $bit] $vdd]
                 lappend lines "echo \"zedet $corner_name step leakage $clock $data $bit\"" \
                     "alterparam lclk = [rail $clock $vdd]" "alterparam ldata = [rail $data $vdd]" \
-                    "alterparam nrise = $rise" "alterparam nfall = $fall" reset op \
-                    "let lq = v(q)" "let lrise = v(xdut.STORE_RISE)" "let lfall = v(xdut.STORE_FALL)" \
-                    "let lpower = -($vdd * i(vdd)) - [rail $clock $vdd] * i(vclk) - [rail $data $vdd] * i(vd)" \
+                    "alterparam nrise = $rise" "alterparam nfall = $fall" {*}$run \
+                    "let lq = v(q)$at" "let lrise = v(xdut.STORE_RISE)$at" "let lfall = v(xdut.STORE_FALL)$at" \
+                    "let lpower = -($vdd * i(vdd)$at) - [rail $clock $vdd] * i(vclk)$at - [rail $data $vdd] * i(vd)$at" \
                     "echo \"zedet $corner_name leakage $clock $data $bit \$&lq \$&lrise \$&lfall \$&lpower\""
             }
         }

@@ -586,6 +586,46 @@ test char-deck-complement-edge {complements that name no net for one latch fail}
     set zedet::char::detff::cells $saved_cells
 } -returnCodes error -result {complements of zedet_sc_hd__detff_c2mos_1 name no net for the fall latch}
 
+test char-deck-leakage-tran {Topology B holds its latches by .ic and reads leakage at the end of a transient} -setup {
+    set zedet::char::netlist_folder [c2mos_stand_in [file join $work netlists_b] {srb sfb sr sf}]
+    set saved_current $zedet::char::detff::current
+} -body {
+    set text [zedet::char::detff::circuit $corner zedet_sc_hd__detff_c2mos_1 [file join $work deck_b]]
+    zedet::char::detff::use_cell zedet_sc_hd__detff_c2mos_1
+    set lines [zedet::char::detff::leakage_lines $corner]
+    list [regexp -inline -line {^\.ic .*$} $text] [lrange $lines 5 8] [lindex $lines 10]
+} -cleanup {
+    set zedet::char::netlist_folder $saved_netlists
+    set zedet::char::detff::current $saved_current
+} -result {{{.ic v(xdut.srb)={nrise} v(xdut.sfb)={nfall} v(xdut.sr)={vdd-nrise} v(xdut.sf)={vdd-nfall}}}\
+ {reset {tran 1p 10n 0 19.87p} {let last = length(v(q)) - 1} {let lq = v(q)[last]}}\
+ {let lfall = v(xdut.STORE_FALL)[last]}}
+
+test char-deck-leakage-op {Topology A keeps its leakage by operating point and no .ic} -setup {
+    set zedet::char::netlist_folder [stand_in_netlists [file join $work netlists]]
+    set saved_current $zedet::char::detff::current
+} -body {
+    set text [zedet::char::detff::circuit $corner $cell [file join $work deck]]
+    zedet::char::detff::use_cell $cell
+    set lines [zedet::char::detff::leakage_lines $corner]
+    list [regexp -line {^\.ic } $text] [lrange $lines 5 7]
+} -cleanup {
+    set zedet::char::netlist_folder $saved_netlists
+    set zedet::char::detff::current $saved_current
+} -result {0 {reset op {let lq = v(q)}}}
+
+test char-deck-leakage-unknown {a leakage mode other than tran fails} -setup {
+    set saved_cells $zedet::char::detff::cells
+    set saved_current $zedet::char::detff::current
+    dict set zedet::char::detff::cells zedet_sc_hd__detff_c2mos_1 leakage ic
+} -body {
+    zedet::char::detff::use_cell zedet_sc_hd__detff_c2mos_1
+    zedet::char::detff::leakage_lines $corner
+} -cleanup {
+    set zedet::char::detff::cells $saved_cells
+    set zedet::char::detff::current $saved_current
+} -returnCodes error -result {leakage "ic" is neither empty nor tran}
+
 test char-pace-own {Topology B brings its own pace and Topology A keeps the bench's} -setup {
     set saved_current $zedet::char::detff::current
 } -body {

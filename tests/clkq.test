@@ -415,6 +415,20 @@ test clkq-bracket-fit {a bracket reaching half a phase fails} -setup {
     set zedet::clkq::bench $saved_bench
 } -result {{} 1 {hold bracket -256 to 2000 ps does not fit the 4.0 ns phase}}
 
+test clkq-bracket-own {Topology B brings its own hold bracket and Topology A keeps the bench's} -body {
+    list [zedet::clkq::hold_bracket zedet_sc_hd__detff_c2mos_1] [zedet::clkq::hold_bracket $cell] \
+        [zedet::clkq::check_bracket zedet_sc_hd__detff_c2mos_1]
+} -result {{-1024 1024} {-256 1024} {}}
+
+test clkq-bracket-own-past-phase {a cell's own bracket reaching back half a phase fails} -setup {
+    set saved_probes $zedet::clkq::probes
+    dict set zedet::clkq::probes zedet_sc_hd__detff_c2mos_1 hold_bracket_ps {-2000 1024}
+} -body {
+    zedet::clkq::check_bracket zedet_sc_hd__detff_c2mos_1
+} -cleanup {
+    set zedet::clkq::probes $saved_probes
+} -returnCodes error -result {hold bracket -2000 to 1024 ps does not fit the 4.0 ns phase}
+
 # Results files
 
 test clkq-results-round-trip {a written results file reads back, first line first} -body {
