@@ -60,7 +60,10 @@ namespace eval ::zedet::char::detff {
     # takes each leakage state at the end of a short transient.
     # Topology B's output inverter is at the template minimum, and at 0.03 pF
     # Q had not settled within the 1.0 ns pace at tt_027C_1v80, so it brings
-    # longer paces.
+    # longer paces. Its D path is slow too: in a pulse the new bit arrives half
+    # the width after the first edge, and the low pulse taking a 0 still failed
+    # at 1278 ps at ss_125C_1v60, the end of the bench's pulse bracket, so it
+    # searches a bracket twice as wide.
     #
     # A cell may bring its own grid and bench entries. dfxtp_1 takes the kit's
     # index grids, with 0.5 ns and 5 fF added to the delay grid because the
@@ -77,6 +80,7 @@ namespace eval ::zedet::char::detff {
             leakage tran
             bench {
                 pace_ns {ss_125C_1v60 2.4 tt_027C_1v80 1.8 ff_n40C_1v95 1.4}
+                pulse_bracket_ps 2048
             }
         }
         sky130_fd_sc_hd__dfxtp_1 {

@@ -626,6 +626,19 @@ test char-deck-leakage-unknown {a leakage mode other than tran fails} -setup {
     set zedet::char::detff::current $saved_current
 } -returnCodes error -result {leakage "ic" is neither empty nor tran}
 
+test char-pulse-bracket-own {Topology B searches a pulse bracket twice as wide as Topology A's} -setup {
+    set saved_current $zedet::char::detff::current
+} -body {
+    set brackets {}
+    foreach flop {zedet_sc_hd__detff_c2mos_1 zedet_sc_hd__detff_tg_1} {
+        zedet::char::detff::use_cell $flop
+        lappend brackets [zedet::char::detff::pulse_bracket]
+    }
+    set brackets
+} -cleanup {
+    set zedet::char::detff::current $saved_current
+} -result {{254 2302} {254 1278}}
+
 test char-pace-own {Topology B brings its own pace and Topology A keeps the bench's} -setup {
     set saved_current $zedet::char::detff::current
 } -body {
