@@ -30,7 +30,9 @@ namespace eval ::zedet::clkq {
     # against Q. The store nets hold the bit inverted, as SRB and SFB do in
     # Topology B. A cell may bring its own hold bracket: Topology B's D path is
     # slower than its clock path, and at ss_125C_1v60 a stored 0 still held with
-    # D returning 232 ps ahead of the edge, below the bench's bracket.
+    # D returning 232 ps ahead of the edge, below the bench's bracket. At
+    # -1024 ps the return fell before the search window opens, so it starts at
+    # -768 ps.
     variable probes [dict create \
         zedet_sc_hd__detff_tg_1 {
             clock_n ckn clock_p ckp merge m merge_n mn data_n db
@@ -41,7 +43,7 @@ namespace eval ::zedet::clkq {
             clock_n ckn clock_p ckp merge m data_n db
             store {rise srb fall sfb}
             select {rise {rise clock_p fall clock_n} fall {rise clock_n fall clock_p}}
-            hold_bracket_ps {-1024 1024}
+            hold_bracket_ps {-768 1024}
         } \
     ]
 
@@ -118,7 +120,8 @@ proc ::zedet::clkq::check_nets {cell} {
     }
 }
 
-# Hold offsets must keep the D ramp in order and leave time for Q to settle.
+# Hold offsets must keep the D ramp in order and leave time for Q to settle,
+# and D's return must fall after the search window opens.
 proc ::zedet::clkq::check_bracket {{cell ""}} {
     lassign [expr {$cell eq "" ? [bench_get hold_bracket_ps] : [hold_bracket $cell]}] low high
     set phase [expr {[phase] * 1000.0}]
@@ -128,6 +131,11 @@ proc ::zedet::clkq::check_bracket {{cell ""}} {
     }
     if {$low <= -0.5 * $phase + $ramp || $high >= 0.5 * $phase} {
         error "hold bracket $low to $high ps does not fit the [phase] ns phase"
+    }
+    set opens [expr {-[bench_get before] * $phase}]
+    if {$low <= $opens + $ramp} {
+        error "hold bracket $low to $high ps starts before the search window, which opens\
+            [format %.0f [expr {-$opens}]] ps ahead of the edge"
     }
 }
 

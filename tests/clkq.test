@@ -418,7 +418,7 @@ test clkq-bracket-fit {a bracket reaching half a phase fails} -setup {
 test clkq-bracket-own {Topology B brings its own hold bracket and Topology A keeps the bench's} -body {
     list [zedet::clkq::hold_bracket zedet_sc_hd__detff_c2mos_1] [zedet::clkq::hold_bracket $cell] \
         [zedet::clkq::check_bracket zedet_sc_hd__detff_c2mos_1]
-} -result {{-1024 1024} {-256 1024} {}}
+} -result {{-768 1024} {-256 1024} {}}
 
 test clkq-bracket-own-past-phase {a cell's own bracket reaching back half a phase fails} -setup {
     set saved_probes $zedet::clkq::probes
@@ -428,6 +428,26 @@ test clkq-bracket-own-past-phase {a cell's own bracket reaching back half a phas
 } -cleanup {
     set zedet::clkq::probes $saved_probes
 } -returnCodes error -result {hold bracket -2000 to 1024 ps does not fit the 4.0 ns phase}
+
+test clkq-bracket-window-edge {a bracket one ramp past the search window's opening fits} -setup {
+    set saved_probes $zedet::clkq::probes
+    set ramp [zedet::char::sweep_get ramp_ps]
+    dict set zedet::clkq::probes zedet_sc_hd__detff_c2mos_1 hold_bracket_ps [list [expr {-1000 + $ramp + 1}] 1024]
+} -body {
+    zedet::clkq::check_bracket zedet_sc_hd__detff_c2mos_1
+} -cleanup {
+    set zedet::clkq::probes $saved_probes
+} -result {}
+
+test clkq-bracket-before-window {a bracket starting one ramp or less past the window's opening fails} -setup {
+    set saved_probes $zedet::clkq::probes
+    set ramp [zedet::char::sweep_get ramp_ps]
+    dict set zedet::clkq::probes zedet_sc_hd__detff_c2mos_1 hold_bracket_ps [list [expr {-1000 + $ramp}] 1024]
+} -body {
+    zedet::clkq::check_bracket zedet_sc_hd__detff_c2mos_1
+} -cleanup {
+    set zedet::clkq::probes $saved_probes
+} -returnCodes error -match glob -result {hold bracket * ps starts before the search window, which opens 1000 ps ahead of the edge}
 
 # Results files
 
