@@ -52,7 +52,7 @@ dict set topology devices {
 # and {wire VALUE} for the wiring of the node in fF. Clock gates of clocked inverters are counted
 # as gate loads, as the keepers' clock gates are in Topology A.
 # The merge reads SR and SF rather than SRB and SFB, so M = !D and one output inverter drives Q.
-# The sizer predicts 800 ps of clock-to-Q at ss_125C_1v60 for this against 803 ps for reading
+# The sizer predicts 781 ps of clock-to-Q at ss_125C_1v60 for this against 784 ps for reading
 # SRB through two output inverters.
 # The clock path is sized at equal effort. Least-delay sizing does not settle here, because the
 # merge's clock gates load CKN and CKP, and the least-delay merge size jumps between its clamp and
@@ -63,14 +63,17 @@ dict set topology devices {
 # the data devices of both latch input clocked inverters, so the input inverter has a branch of 2.
 # The wire loads are each node's wiring, read off the extraction of the first drawing (signoff
 # extract of the layout of commit 468326d, parasitics c). The 1.2 fF of CKN to CKP coupling is
-# counted twice on each, because the two swing in opposite directions. pin_wire is the CLK net's
-# own wiring there.
+# counted twice on each, because the two swing in opposite directions.
+# pin_wire is the share of a pin's limit that its wiring takes, the measured pin capacitance less
+# the fitted gate capacitance, rounded up to 0.05 fF. The characteriser measured 1.855 fF on CLK
+# and 2.019 fF on D at tt_027C_1v80 (the Liberty of commit c41fda6), against 1.617 and 1.837 fF of
+# fitted gate, so D was over its 1.846 fF limit.
 # The forward inverters drive only their keepers' data gates and lie on no timed path, so they
 # stay at the minimum with the keepers.
 dict set topology paths {
     clk_to_q {
         pin CLK
-        pin_wire 0.35
+        pin_wire 0.25
         rule equal_effort
         merge 3
         load {{fF 10}}
@@ -92,6 +95,7 @@ dict set topology paths {
     }
     d_to_sr {
         pin D
+        pin_wire 0.20
         load {{gate fwd_n} {gate fwd_p} {gate mux_n} {gate mux_p} {wire 2.3}}
         stages {
             {from D to DB gate sky130_fd_sc_hd__inv_1 pin A branch 2
