@@ -52,7 +52,7 @@ dict set topology devices {
 # and {wire VALUE} for the wiring of the node in fF. Clock gates of clocked inverters are counted
 # as gate loads, as the keepers' clock gates are in Topology A.
 # The merge reads SR and SF rather than SRB and SFB, so M = !D and one output inverter drives Q.
-# The sizer predicts 781 ps of clock-to-Q at ss_125C_1v60 for this against 784 ps for reading
+# The sizer predicts 776 ps of clock-to-Q at ss_125C_1v60 for this against 783 ps for reading
 # SRB through two output inverters.
 # The clock path is sized at equal effort. Least-delay sizing does not settle here, because the
 # merge's clock gates load CKN and CKP, and the least-delay merge size jumps between its clamp and
@@ -65,9 +65,9 @@ dict set topology devices {
 # extract of the layout of commit 468326d, parasitics c). The 1.2 fF of CKN to CKP coupling is
 # counted twice on each, because the two swing in opposite directions.
 # pin_wire is the share of a pin's limit that its wiring takes, the measured pin capacitance less
-# the fitted gate capacitance, rounded up to 0.05 fF. The characteriser measured 1.855 fF on CLK
-# and 2.019 fF on D at tt_027C_1v80 (the Liberty of commit c41fda6), against 1.617 and 1.837 fF of
-# fitted gate, so D was over its 1.846 fF limit.
+# the fitted gate capacitance, rounded up to 0.05 fF. The characteriser measured 1.928 fF on CLK
+# and 1.873 fF on D at tt_027C_1v80 (the Liberty of commit 8bdd056), against 1.719 and 1.639 fF of
+# fitted gate, so D was still over its 1.846 fF limit with the 0.20 fF share of the round before.
 # The forward inverters drive only their keepers' data gates and lie on no timed path, so they
 # stay at the minimum with the keepers.
 dict set topology paths {
@@ -95,7 +95,7 @@ dict set topology paths {
     }
     d_to_sr {
         pin D
-        pin_wire 0.20
+        pin_wire 0.25
         load {{gate fwd_n} {gate fwd_p} {gate mux_n} {gate mux_p} {wire 2.3}}
         stages {
             {from D to DB gate sky130_fd_sc_hd__inv_1 pin A branch 2

@@ -3,12 +3,12 @@ dict set sizes status sized
 dict set sizes width {
     clk1_n  0.46  clk1_p  0.71
     clk2_n  0.42  clk2_p  0.65
-    in_n    0.44  in_p    0.675
-    lat_n   0.73  lat_p   0.85
-    latck_n 0.73  latck_p 0.85
+    in_n    0.425  in_p    0.655
+    lat_n   0.715  lat_p   0.835
+    latck_n 0.715  latck_p 0.835
     keep_n  0.36  keep_p  0.42
     fwd_n   0.36  fwd_p   0.42
-    mux_n   0.42  mux_p   0.455
-    muxck_n 0.42  muxck_p 0.455
+    mux_n   0.42  mux_p   0.46
+    muxck_n 0.42  muxck_p 0.46
     out_n   0.36  out_p   0.555
 }
