@@ -24,28 +24,28 @@ module zedet_sc_hd__detff_c2mos_1 (Q, CLK, D
 
     specify
         // rising_edge cell_rise and cell_fall at 0.15 ns, 0.005 pF
-        specparam clk_q_rising_edge_rise = 0.54312;
-        specparam clk_q_rising_edge_fall = 0.4087;
+        specparam clk_q_rising_edge_rise = 0.54142;
+        specparam clk_q_rising_edge_fall = 0.40902;
         (posedge CLK => (Q +: D)) = (clk_q_rising_edge_rise, clk_q_rising_edge_fall);
         // falling_edge cell_rise and cell_fall at 0.15 ns, 0.005 pF
-        specparam clk_q_falling_edge_rise = 0.42083;
-        specparam clk_q_falling_edge_fall = 0.7129;
+        specparam clk_q_falling_edge_rise = 0.41872;
+        specparam clk_q_falling_edge_fall = 0.70768;
         (negedge CLK => (Q +: D)) = (clk_q_falling_edge_rise, clk_q_falling_edge_fall);
         // setup_rising and hold_rising rise_constraint at 0.15 ns, 0.15 ns
-        specparam d_clk_rising_rise_setup = 0.108;
+        specparam d_clk_rising_rise_setup = 0.104;
         specparam d_clk_rising_rise_hold = -0.008;
         $setuphold(posedge CLK, posedge D, d_clk_rising_rise_setup, d_clk_rising_rise_hold);
         // setup_rising and hold_rising fall_constraint at 0.15 ns, 0.15 ns
-        specparam d_clk_rising_fall_setup = 0.204;
-        specparam d_clk_rising_fall_hold = -0.182;
+        specparam d_clk_rising_fall_setup = 0.194;
+        specparam d_clk_rising_fall_hold = -0.173;
         $setuphold(posedge CLK, negedge D, d_clk_rising_fall_setup, d_clk_rising_fall_hold);
         // setup_falling and hold_falling rise_constraint at 0.15 ns, 0.15 ns
-        specparam d_clk_falling_rise_setup = 0.239;
-        specparam d_clk_falling_rise_hold = -0.18;
+        specparam d_clk_falling_rise_setup = 0.234;
+        specparam d_clk_falling_rise_hold = -0.174;
         $setuphold(negedge CLK, posedge D, d_clk_falling_rise_setup, d_clk_falling_rise_hold);
         // setup_falling and hold_falling fall_constraint at 0.15 ns, 0.15 ns
-        specparam d_clk_falling_fall_setup = -0.036;
-        specparam d_clk_falling_fall_hold = 0.071;
+        specparam d_clk_falling_fall_setup = -0.043;
+        specparam d_clk_falling_fall_hold = 0.077;
         $setuphold(negedge CLK, negedge D, d_clk_falling_fall_setup, d_clk_falling_fall_hold);
     endspecify
 endmodule
