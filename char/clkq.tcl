@@ -26,11 +26,24 @@ namespace eval ::zedet::clkq {
     # Internal nets of each cell, as named in its extracted netlist. The merge
     # stage is timed from the clock net at the gate of the mux device that passes
     # the new level of M well: the pfet for a rising M, the nfet for a falling one.
+    # A cell with no merge_n drives Q from M through one inverter, so M moves
+    # against Q. The store nets hold the bit inverted, as SRB and SFB do in
+    # Topology B. A cell may bring its own hold bracket: Topology B's D path is
+    # slower than its clock path, and at ss_125C_1v60 a stored 0 still held with
+    # D returning 232 ps ahead of the edge, below the bench's bracket. At
+    # -1024 ps the return fell before the search window opens, so it starts at
+    # -768 ps.
     variable probes [dict create \
         zedet_sc_hd__detff_tg_1 {
             clock_n ckn clock_p ckp merge m merge_n mn data_n db
             store {rise sr fall sf}
             select {rise {rise clock_n fall clock_p} fall {rise clock_p fall clock_n}}
+        } \
+        zedet_sc_hd__detff_c2mos_1 {
+            clock_n ckn clock_p ckp merge m data_n db
+            store {rise srb fall sfb}
+            select {rise {rise clock_p fall clock_n} fall {rise clock_n fall clock_p}}
+            hold_bracket_ps {-768 1024}
         } \
     ]
 
@@ -63,8 +76,32 @@ proc ::zedet::clkq::opposite {edge} {
     return [dict get {rise fall fall rise} $edge]
 }
 
+# Nets timed at a clock event, from CLK to Q
+proc ::zedet::clkq::clock_names {cell} {
+    if {[dict exists [probes_of $cell] merge_n]} {
+        return {clk ckn ckp m mn q}
+    }
+    return {clk ckn ckp m q}
+}
+
+# Edge of M when Q moves with sense
+proc ::zedet::clkq::merge_sense {cell sense} {
+    if {[dict exists [probes_of $cell] merge_n]} {
+        return $sense
+    }
+    return [opposite $sense]
+}
+
 proc ::zedet::clkq::phase {} {
     return [bench_get phase_ns]
+}
+
+proc ::zedet::clkq::hold_bracket {cell} {
+    set probe [probes_of $cell]
+    if {[dict exists $probe hold_bracket_ps]} {
+        return [dict get $probe hold_bracket_ps]
+    }
+    return [bench_get hold_bracket_ps]
 }
 
 # Every probed net must be a net of the extracted cell, so a renamed net fails
@@ -74,7 +111,7 @@ proc ::zedet::clkq::check_nets {cell} {
     subckt_ports $path $cell
     set nets [netlist_nets $path]
     set probe [probes_of $cell]
-    set wanted [list {*}[dict values [dict remove $probe store select]] \
+    set wanted [list {*}[dict values [dict remove $probe store select hold_bracket_ps]] \
         {*}[dict values [dict get $probe store]]]
     foreach net $wanted {
         if {![dict exists $nets $net]} {
@@ -83,9 +120,10 @@ proc ::zedet::clkq::check_nets {cell} {
     }
 }
 
-# Hold offsets must keep the D ramp in order and leave time for Q to settle.
-proc ::zedet::clkq::check_bracket {} {
-    lassign [bench_get hold_bracket_ps] low high
+# Hold offsets must keep the D ramp in order and leave time for Q to settle,
+# and D's return must fall after the search window opens.
+proc ::zedet::clkq::check_bracket {{cell ""}} {
+    lassign [expr {$cell eq "" ? [bench_get hold_bracket_ps] : [hold_bracket $cell]}] low high
     set phase [expr {[phase] * 1000.0}]
     set ramp [sweep_get ramp_ps]
     if {!($low < $high)} {
@@ -93,6 +131,11 @@ proc ::zedet::clkq::check_bracket {} {
     }
     if {$low <= -0.5 * $phase + $ramp || $high >= 0.5 * $phase} {
         error "hold bracket $low to $high ps does not fit the [phase] ns phase"
+    }
+    set opens [expr {-[bench_get before] * $phase}]
+    if {$low <= $opens + $ramp} {
+        error "hold bracket $low to $high ps starts before the search window, which opens\
+            [format %.0f [expr {-$opens}]] ps ahead of the edge"
     }
 }
 
@@ -178,6 +221,7 @@ proc ::zedet::clkq::save_line {cell} {
     set probe [probes_of $cell]
     set vectors {v(clk) v(d) v(q)}
     foreach key {clock_n clock_p merge merge_n data_n} {
+        if {$key eq "merge_n" && ![dict exists $probe $key]} continue
         lappend vectors [node [dict get $probe $key]]
     }
     foreach net [dict values [dict get $probe store]] {
@@ -217,13 +261,16 @@ proc ::zedet::clkq::main_control {corner_name cell} {
         set at [expr {$index * $phase}]
         set from [expr {$at - $before}]
         set names {}
-        foreach {key vector direction} [list \
-                clk v(clk) $edge \
-                ckn [node [dict get $probe clock_n]] [opposite $edge] \
-                ckp [node [dict get $probe clock_p]] $edge \
-                m [node [dict get $probe merge]] $sense \
-                mn [node [dict get $probe merge_n]] [opposite $sense] \
-                q v(q) $sense] {
+        set crossings [list \
+            clk v(clk) $edge \
+            ckn [node [dict get $probe clock_n]] [opposite $edge] \
+            ckp [node [dict get $probe clock_p]] $edge \
+            m [node [dict get $probe merge]] [merge_sense $cell $sense]]
+        if {[dict exists $probe merge_n]} {
+            lappend crossings mn [node [dict get $probe merge_n]] [opposite $sense]
+        }
+        lappend crossings q v(q) $sense
+        foreach {key vector direction} $crossings {
             lappend lines [crossing c$index$key $vector $direction $from $half]
             lappend names "\$&c$index$key"
         }
@@ -300,7 +347,7 @@ proc ::zedet::clkq::hold_control {corner_name cell bit} {
     set stop [expr {$edge + [bench_get hold_stop] * $phase}]
     set from [expr {$edge - [bench_get before] * $phase}]
     set sense [expr {$bit ? "rise" : "fall"}]
-    lassign [bench_get hold_bracket_ps] low high
+    lassign [hold_bracket $cell] low high
 
     set lines [list "echo \"zedet $corner_name step hold$bit\"" \
         "alterparam dfirst = [expr {!$bit}]" \
@@ -361,8 +408,9 @@ proc ::zedet::clkq::values {words first count folder} {
     return $numbers
 }
 
-# Raw crossings and levels of one run, in seconds and volts
-proc ::zedet::clkq::parse_log {path corner_name} {
+# Raw crossings and levels of one run, in seconds and volts. names are the
+# nets that a clock line times, from CLK to Q.
+proc ::zedet::clkq::parse_log {path corner_name {names {clk ckn ckp m mn q}}} {
     variable clock_events
     variable data_events
     set folder [file dirname $path]
@@ -376,14 +424,14 @@ proc ::zedet::clkq::parse_log {path corner_name} {
         if {$kind in {clock data} && [lindex $rest 0] in {rise fall} && [lindex $rest 1] in {rise fall}} {
             set key [list $kind {*}[lrange $rest 0 1]]
             if {$kind eq "clock"} {
-                set numbers [values $words 4 8 $folder]
-                set names {clk ckn ckp m mn q}
+                set numbers [values $words 4 [expr {[llength $names] + 2}] $folder]
+                set timed $names
             } else {
                 set numbers [values $words 4 5 $folder]
-                set names {d db store}
+                set timed {d db store}
             }
             set record [dict create before [lindex $numbers end-1] after [lindex $numbers end]]
-            foreach name $names value $numbers {
+            foreach name $timed value [lrange $numbers 0 end-2] {
                 dict set record times $name $value
             }
         } elseif {$kind eq "hold" && [lindex $rest 0] in {0 1} && [lindex $rest 1] eq "settled"} {
@@ -465,14 +513,18 @@ proc ::zedet::clkq::clock_stages {record edge sense select vdd} {
     if {$delay <= 0} {
         error "clock-to-Q [ps $delay] ps at the $edge clock edge, Q $sense, is not positive"
     }
-    return [dict create \
+    set stages [dict create \
         clk_q [ps $delay] \
         clk_ckn [ps [expr {[dict get $times ckn] - [dict get $times clk]}]] \
         ckn_ckp [ps [expr {[dict get $times ckp] - [dict get $times ckn]}]] \
         select $select \
-        select_m [ps [expr {[dict get $times m] - [dict get $times $select]}]] \
-        m_mn [ps [expr {[dict get $times mn] - [dict get $times m]}]] \
-        mn_q [ps [expr {[dict get $times q] - [dict get $times mn]}]]]
+        select_m [ps [expr {[dict get $times m] - [dict get $times $select]}]]]
+    if {![dict exists $times mn]} {
+        return [dict set stages m_q [ps [expr {[dict get $times q] - [dict get $times m]}]]]
+    }
+    dict set stages m_mn [ps [expr {[dict get $times mn] - [dict get $times m]}]]
+    dict set stages mn_q [ps [expr {[dict get $times q] - [dict get $times mn]}]]
+    return $stages
 }
 
 # CKP's crossing less CKN's, in ps, so a positive skew is CKP behind
@@ -650,7 +702,7 @@ proc ::zedet::clkq::results {parsed corner_name cell} {
 
     foreach bit {0 1} {
         if {[catch {hold_search [dict get $parsed hold $bit settled] [dict get $parsed hold $bit trial] \
-                $bit $vdd [bench_get hold_bracket_ps] [bench_get halvings] [bench_get growth]} hold]} {
+                $bit $vdd [hold_bracket $cell] [bench_get halvings] [bench_get growth]} hold]} {
             error "$corner_name $cell: $hold"
         }
         dict set results hold_falling $bit $hold
@@ -737,7 +789,7 @@ proc ::zedet::clkq::run {cell corners} {
     variable shaper
     require_netlists [list $shaper $cell]
     check_nets $cell
-    check_bracket
+    check_bracket $cell
     foreach corner_name $corners { corner_get $corner_name vdd }
 
     set folders {}
@@ -748,7 +800,7 @@ proc ::zedet::clkq::run {cell corners} {
 
     set sources [list [netlist_path $cell] [netlist_path $shaper]]
     foreach corner_name $corners folder $folders {
-        set parsed [parse_log [file join $folder ngspice.log] $corner_name]
+        set parsed [parse_log [file join $folder ngspice.log] $corner_name [clock_names $cell]]
         set results [results $parsed $corner_name $cell]
         dict set results seconds [dict get $done $folder seconds]
         set path [result_path $cell $corner_name]

@@ -399,47 +399,47 @@ test char-delay-order {crossings out of order fail} -body {
 
 # Logs
 
-test char-log-good {a clean log gives its lines by kind} -body {
+test characterise-log-good {a clean log gives its lines by kind} -body {
     set parsed [zedet::char::detff::parse_log [file join $cases good ngspice.log] tt_027C_1v80]
     list [dict get $parsed leakage 0 0 1] [dict get $parsed delay 2 2 rise fall]
 } -result {{q 1.8 rise 1.8 fall 0.0 power 8.52544e-11}\
  {before 1.8 low 4.22012e-10 middle 4.04979e-10 high 3.87922e-10 end 3.2e-5 energy 7.41e-14 window 1.19833e-9}}
 
-test char-log-missing {a missing log fails} -body {
+test characterise-log-missing {a missing log fails} -body {
     zedet::char::detff::parse_log [file join $cases missing ngspice.log] tt_027C_1v80
 } -returnCodes error -match glob -result {*no log*}
 
-test char-log-empty {an empty log fails} -body {
+test characterise-log-empty {an empty log fails} -body {
     zedet::char::detff::parse_log [file join $cases empty ngspice.log] tt_027C_1v80
 } -returnCodes error -match glob -result {*empty log*}
 
-test char-log-garbled {a garbled value fails} -body {
+test characterise-log-garbled {a garbled value fails} -body {
     zedet::char::detff::parse_log [file join $cases garbled ngspice.log] tt_027C_1v80
 } -returnCodes error -match glob -result {*garbled value "4.O4979E-10"*}
 
-test char-log-timestep {an aborted transient fails and names its step} -body {
+test characterise-log-timestep {an aborted transient fails and names its step} -body {
     zedet::char::detff::parse_log [file join $cases timestep ngspice.log] tt_027C_1v80
 } -returnCodes error -match glob -result {*Timestep too small*(step delay 1)}
 
-test char-log-non-increasing {a source whose times go back fails though ngspice only warns} -body {
+test characterise-log-non-increasing {a source whose times go back fails though ngspice only warns} -body {
     zedet::char::detff::parse_log [file join $cases non_increasing ngspice.log] tt_027C_1v80
 } -returnCodes error -match glob -result {*non-increasing PWL time points. (step wave 2 slot 3)}
 
-test char-log-unfinished {a run that stops before its last command fails} -body {
+test characterise-log-unfinished {a run that stops before its last command fails} -body {
     zedet::char::detff::parse_log [file join $cases unfinished ngspice.log] tt_027C_1v80
 } -returnCodes error -match glob -result {*stopped before its last command}
 
-test char-log-other-corner {a line of another corner fails} -body {
+test characterise-log-other-corner {a line of another corner fails} -body {
     zedet::char::detff::parse_log [file join $cases good ngspice.log] ss_125C_1v60
 } -returnCodes error -match glob -result {*line for another corner*}
 
-test char-log-duplicate {two lines for one figure fail} -body {
+test characterise-log-duplicate {two lines for one figure fail} -body {
     set path [edited_log duplicate "zedet tt_027C_1v80 leakage 0 0 1 1.8 1.8 0.0 2e-11" \
         "zedet tt_027C_1v80 leakage 0 0 1 1.8 1.8 0.0 2e-11\nzedet tt_027C_1v80 leakage 0 0 1 1.8 1.8 0.0 2e-11"]
     zedet::char::detff::parse_log $path tt_027C_1v80
 } -returnCodes error -match glob -result {*two lines for leakage 0 0 1}
 
-test char-log-short {a line with a value missing fails} -body {
+test characterise-log-short {a line with a value missing fails} -body {
     set path [edited_log short "zedet tt_027C_1v80 leakage 0 0 1 1.8 1.8 0.0 2e-11" \
         "zedet tt_027C_1v80 leakage 0 0 1 1.8 1.8 0.0"]
     zedet::char::detff::parse_log $path tt_027C_1v80
@@ -575,6 +575,65 @@ test char-deck-storage-net {a netlist without a storage net fails} -setup {
 } -cleanup {
     set zedet::char::netlist_folder $saved_netlists
 } -returnCodes error -match glob -result {netlist *zedet_sc_hd__detff_tg_1.spice has no net sf, which the leakage runs hold}
+
+# Topology B holds SRB and SFB, with SR and SF set to the opposite rail
+proc c2mos_stand_in {folder nets} {
+    write_text [file join $folder zedet_sc_hd__detff_c2mos_1.spice] \
+        "* stand-in\n.subckt zedet_sc_hd__detff_c2mos_1 CLK D VGND VNB VPB VPWR Q\nCw0 [join $nets { }] 1f\n.ends\n"
+    return $folder
+}
+
+test char-deck-complements {the complements of the storage nets are set to the opposite rail} -setup {
+    set zedet::char::netlist_folder [c2mos_stand_in [file join $work netlists_b] {srb sfb sr sf}]
+} -body {
+    set text [zedet::char::detff::circuit $corner zedet_sc_hd__detff_c2mos_1 [file join $work deck_b]]
+    regexp -inline -line {^\.ic .*$} $text
+} -cleanup {
+    set zedet::char::netlist_folder $saved_netlists
+} -result {{.ic v(xdut.srb)={nrise} v(xdut.sfb)={nfall} v(xdut.sr)={vdd-nrise} v(xdut.sf)={vdd-nfall}}}
+
+test char-deck-complement-net {a netlist without a complement net fails} -setup {
+    set zedet::char::netlist_folder [c2mos_stand_in [file join $work netlists_b_sf] {srb sfb sr}]
+} -body {
+    zedet::char::detff::circuit $corner zedet_sc_hd__detff_c2mos_1 [file join $work deck_b]
+} -cleanup {
+    set zedet::char::netlist_folder $saved_netlists
+} -returnCodes error -match glob -result {netlist *zedet_sc_hd__detff_c2mos_1.spice has no net sf, which the leakage runs hold}
+
+test char-deck-complement-edge {complements that name no net for one latch fail} -setup {
+    set saved_cells $zedet::char::detff::cells
+    dict set zedet::char::detff::cells zedet_sc_hd__detff_c2mos_1 complements {rise sr}
+} -body {
+    zedet::char::detff::storage_terms zedet_sc_hd__detff_c2mos_1
+} -cleanup {
+    set zedet::char::detff::cells $saved_cells
+} -returnCodes error -result {complements of zedet_sc_hd__detff_c2mos_1 name no net for the fall latch}
+
+test char-pulse-bracket-own {Topology B searches a pulse bracket twice as wide as Topology A's} -setup {
+    set saved_current $zedet::char::detff::current
+} -body {
+    set brackets {}
+    foreach flop {zedet_sc_hd__detff_c2mos_1 zedet_sc_hd__detff_tg_1} {
+        zedet::char::detff::use_cell $flop
+        lappend brackets [zedet::char::detff::pulse_bracket]
+    }
+    set brackets
+} -cleanup {
+    set zedet::char::detff::current $saved_current
+} -result {{254 2302} {254 1278}}
+
+test char-pace-own {Topology B brings its own pace and Topology A keeps the bench's} -setup {
+    set saved_current $zedet::char::detff::current
+} -body {
+    set paces {}
+    foreach flop {zedet_sc_hd__detff_c2mos_1 zedet_sc_hd__detff_tg_1} {
+        zedet::char::detff::use_cell $flop
+        lappend paces [zedet::char::detff::pace tt_027C_1v80]
+    }
+    set paces
+} -cleanup {
+    set zedet::char::detff::current $saved_current
+} -result {1.8 1.0}
 
 test char-deck-delay-edges {each slew of a delay run measures Q rising and falling on both clock edges} -body {
     set plan [zedet::char::detff::delay_plan $corner 0.005]
