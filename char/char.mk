@@ -8,7 +8,11 @@ CHAR := tclsh char/main.tcl
 
 .PHONY: fits ff check-fits fits-doc clkq characterise characterise-leaf char-doc
 
-CHAR_SOURCES := $(wildcard char/*.tcl)
+# Simulation runs depend on the deck writers only, so a change to a writer of
+# reports, Liberty or another bench leaves them current.
+CHAR_REPORTERS := $(addprefix char/,capture_bench.tcl char_doc.tcl fits_doc.tcl margins.tcl \
+	liberty.tcl verilog.tcl kit_reference.tcl single_edge_doc.tcl clkq.tcl)
+CHAR_SOURCES := $(filter-out $(CHAR_REPORTERS),$(wildcard char/*.tcl))
 
 # ss and tt as two circuits of one ngspice session, each with every gate
 fits: build/fits/ss_125C_1v60.tcl build/fits/tt_027C_1v80.tcl
@@ -34,7 +38,7 @@ CLKQ_CORNERS := ss_125C_1v60 tt_027C_1v80 ff_n40C_1v95
 CLKQ_RESULTS := $(foreach cell,$(CLKQ_CELLS),$(CLKQ_CORNERS:%=build/clkq/$(cell)/%.tcl))
 
 clkq: $(CLKQ_RESULTS)
-$(CLKQ_CORNERS:%=build/clkq/\%/%.tcl) &: build/extracted/%.spice build/extracted/sky130_fd_sc_hd__inv_1.spice $(CHAR_SOURCES)
+$(CLKQ_CORNERS:%=build/clkq/\%/%.tcl) &: build/extracted/%.spice build/extracted/sky130_fd_sc_hd__inv_1.spice $(CHAR_SOURCES) char/clkq.tcl
 	@start=$$SECONDS; $(CHAR) clkq $* $(CLKQ_CORNERS); status=$$?; echo "time clkq $*: $$((SECONDS - start)) s"; exit $$status
 
 # Characterisation for the Liberty writer, one ngspice process per cell and corner, all in parallel
