@@ -45,6 +45,12 @@ namespace eval ::zedet::clkq {
             select {rise {rise clock_p fall clock_n} fall {rise clock_n fall clock_p}}
             hold_bracket_ps {-768 1024}
         } \
+        zedet_sc_hd__dff_ms_1 {
+            edges {rise}
+            clock_n ckn clock_p ckp merge ss merge_n ssb data_n db
+            store {rise sm}
+            select {rise {rise clock_n fall clock_p}}
+        } \
     ]
 
     # Main run: the bit taken at each clock edge, edge 1 rising. D changes half
@@ -53,6 +59,13 @@ namespace eval ::zedet::clkq {
     variable bits {0 1 0 0 1 0}
     variable clock_events {{2 fall rise} {3 rise fall} {5 rise rise} {6 fall fall}}
     variable data_events {{2 fall rise} {3 rise fall} {5 rise rise} {6 fall fall}}
+
+    # A cell with edges {rise} takes D at the rising edges only. D rises half a
+    # phase ahead of edge 3 and falls half a phase ahead of edge 5, while the
+    # master is transparent, and there is no falling-edge hold search. Its bits
+    # are Q after each edge.
+    variable single_bits {0 0 1 1 0 0}
+    variable single_events {{3 rise rise} {5 rise fall}}
 
     variable run_root build/char/clkq
     variable result_root build/clkq
@@ -70,6 +83,36 @@ proc ::zedet::clkq::probes_of {cell} {
         error "no clock-to-Q probes for $cell (known: [join [dict keys $probes] {, }])"
     }
     return [dict get $probes $cell]
+}
+
+# Clock edges that capture: {rise fall} unless the cell's entry names its own
+proc ::zedet::clkq::edges_of {cell} {
+    set probe [probes_of $cell]
+    if {![dict exists $probe edges]} {
+        return {rise fall}
+    }
+    set edges [dict get $probe edges]
+    if {$edges ni {{rise fall} {rise}}} {
+        error "clock-to-Q probes of $cell give edges \"$edges\", neither {rise fall} nor {rise}"
+    }
+    return $edges
+}
+
+proc ::zedet::clkq::single_edge {cell} {
+    return [expr {[edges_of $cell] eq "rise"}]
+}
+
+# Bits and events of a cell's main run
+proc ::zedet::clkq::pattern {cell} {
+    variable bits
+    variable clock_events
+    variable data_events
+    variable single_bits
+    variable single_events
+    if {[single_edge $cell]} {
+        return [list $single_bits $single_events $single_events]
+    }
+    return [list $bits $clock_events $data_events]
 }
 
 proc ::zedet::clkq::opposite {edge} {
@@ -104,14 +147,37 @@ proc ::zedet::clkq::hold_bracket {cell} {
     return [bench_get hold_bracket_ps]
 }
 
+# An entry must name every net the bench times, and a storage net and select
+# for each edge that captures.
+proc ::zedet::clkq::check_probes {cell} {
+    set probe [probes_of $cell]
+    foreach key {clock_n clock_p merge data_n store select} {
+        if {![dict exists $probe $key]} {
+            error "clock-to-Q probes of $cell have no $key"
+        }
+    }
+    foreach edge [edges_of $cell] {
+        if {![dict exists $probe store $edge]} {
+            error "clock-to-Q probes of $cell have no $edge-edge store"
+        }
+        foreach sense {rise fall} {
+            if {![dict exists $probe select $edge $sense]
+                    || [dict get $probe select $edge $sense] ni {clock_n clock_p}} {
+                error "clock-to-Q probes of $cell have no select for the $edge edge with Q $sense"
+            }
+        }
+    }
+}
+
 # Every probed net must be a net of the extracted cell, so a renamed net fails
 # here and not as a measure of an empty vector.
 proc ::zedet::clkq::check_nets {cell} {
+    check_probes $cell
     set path [netlist_path $cell]
     subckt_ports $path $cell
     set nets [netlist_nets $path]
     set probe [probes_of $cell]
-    set wanted [list {*}[dict values [dict remove $probe store select hold_bracket_ps]] \
+    set wanted [list {*}[dict values [dict remove $probe store select hold_bracket_ps edges]] \
         {*}[dict values [dict get $probe store]]]
     foreach net $wanted {
         if {![dict exists $nets $net]} {
@@ -156,12 +222,19 @@ proc ::zedet::clkq::connect {ports nodes what} {
 # 1.5 phases, returns at 2 phases plus dreturn, and changes again at 4.5 and
 # 5.5 phases. The main run takes dfirst = 0 with dreturn half a phase, and each
 # hold trial sets both.
-proc ::zedet::clkq::data_source {} {
+proc ::zedet::clkq::data_source {{single 0}} {
     set phase [phase]
     set half [expr {[sweep_get ramp_ps] / 2000.0}]
     set first {{vdd*(1-dfirst)}}
     set other {{vdd*dfirst}}
     set points [list 0 $first]
+    if {$single} {
+        foreach {centre level next} [list 2.5 $first $other 4.5 $other $first] {
+            lappend points [format_time [expr {$centre * $phase - $half}]] $level \
+                [format_time [expr {$centre * $phase + $half}]] $next
+        }
+        return "pwl([join $points { }])"
+    }
     foreach {centre level next} [list 1.5 $first $other 2.0 $other $first 4.5 $first $other 5.5 $other $first] {
         set start [expr {$centre * $phase - $half}]
         set end [expr {$centre * $phase + $half}]
@@ -193,7 +266,7 @@ proc ::zedet::clkq::circuit {corner_name cell folder} {
     foreach edge {1 2 3 4 5 6} {
         lappend steps [list [expr {$edge * [phase]}] [expr {$edge % 2 == 0}]]
     }
-    lappend lines "Vck ck_in 0 [pwl $steps]" "Vd d_in 0 [data_source]"
+    lappend lines "Vck ck_in 0 [pwl $steps]" "Vd d_in 0 [data_source [single_edge $cell]]"
 
     set shaper_ports [subckt_ports [netlist_path $shaper] $shaper]
     set rails {VGND 0 VNB 0 VPB vdd VPWR vdd}
@@ -224,7 +297,7 @@ proc ::zedet::clkq::save_line {cell} {
         if {$key eq "merge_n" && ![dict exists $probe $key]} continue
         lappend vectors [node [dict get $probe $key]]
     }
-    foreach net [dict values [dict get $probe store]] {
+    foreach net [lmap edge [edges_of $cell] {dict get $probe store $edge}] {
         lappend vectors [node $net]
     }
     return "save [join $vectors { }]"
@@ -245,9 +318,7 @@ proc ::zedet::clkq::check_event {event bits} {
 
 # Main run: every clock and data event in one transient
 proc ::zedet::clkq::main_control {corner_name cell} {
-    variable bits
-    variable clock_events
-    variable data_events
+    lassign [pattern $cell] bits clock_events data_events
     set probe [probes_of $cell]
     set half [half $corner_name]
     set phase [phase]
@@ -385,8 +456,10 @@ proc ::zedet::clkq::write_deck {folder corner_name cell} {
     set control [list "set num_threads=1" \
         "echo \"zedet $corner_name step source\"" "source $corner_name.cir" [save_line $cell]]
     lappend control {*}[main_control $corner_name $cell]
-    foreach bit {0 1} {
-        lappend control {*}[hold_control $corner_name $cell $bit]
+    if {![single_edge $cell]} {
+        foreach bit {0 1} {
+            lappend control {*}[hold_control $corner_name $cell $bit]
+        }
     }
     lappend control "echo \"zedet end\""
 
@@ -409,10 +482,16 @@ proc ::zedet::clkq::values {words first count folder} {
 }
 
 # Raw crossings and levels of one run, in seconds and volts. names are the
-# nets that a clock line times, from CLK to Q.
-proc ::zedet::clkq::parse_log {path corner_name {names {clk ckn ckp m mn q}}} {
+# nets that a clock line times, from CLK to Q. A single-edge run has its own
+# events and no hold lines.
+proc ::zedet::clkq::parse_log {path corner_name {names {clk ckn ckp m mn q}} {single 0}} {
     variable clock_events
     variable data_events
+    variable single_events
+    if {$single} {
+        set clock_events $single_events
+        set data_events $single_events
+    }
     set folder [file dirname $path]
     set parsed [dict create]
     foreach words [read_placed $path] {
@@ -434,6 +513,8 @@ proc ::zedet::clkq::parse_log {path corner_name {names {clk ckn ckp m mn q}}} {
             foreach name $timed value [lrange $numbers 0 end-2] {
                 dict set record times $name $value
             }
+        } elseif {$single && $kind eq "hold"} {
+            error "ngspice run in $folder: hold line \"[join $words]\" in a single-edge run"
         } elseif {$kind eq "hold" && [lindex $rest 0] in {0 1} && [lindex $rest 1] eq "settled"} {
             set key [list hold [lindex $rest 0] settled]
             lassign [values $words 4 4 $folder] clock q before end
@@ -469,7 +550,7 @@ proc ::zedet::clkq::parse_log {path corner_name {names {clk ckn ckp m mn q}}} {
             error "ngspice run in $folder: no D to storage for the $edge-edge latch with D $sense ($corner_name)"
         }
     }
-    foreach bit {0 1} {
+    foreach bit [expr {$single ? {} : {0 1}}] {
         if {![dict exists $parsed hold $bit settled]} {
             error "ngspice run in $folder: no settled run of the hold search for a stored $bit ($corner_name)"
         }
@@ -667,8 +748,8 @@ proc ::zedet::clkq::hold_search {settled trials bit vdd bracket halvings growth}
 
 # Figures of one corner, delays in ps
 proc ::zedet::clkq::results {parsed corner_name cell} {
-    variable clock_events
-    variable data_events
+    lassign [pattern $cell] bits clock_events data_events
+    set edges [edges_of $cell]
     set vdd [corner_get $corner_name vdd]
     set probe [probes_of $cell]
     set results [dict create cell $cell corner $corner_name vdd $vdd \
@@ -685,11 +766,11 @@ proc ::zedet::clkq::results {parsed corner_name cell} {
         dict set results stages $edge $sense [dict remove $stages clk_q]
         dict lappend skews $edge [skew $record]
     }
-    foreach edge {rise fall} {
+    foreach edge $edges {
         dict set results skew $edge [worst_skew [dict get $skews $edge]]
     }
     foreach key {clock_to_q stages} {
-        dict set results $key [ordered [dict get $results $key]]
+        dict set results $key [ordered [dict get $results $key] $edges]
     }
 
     foreach event $data_events {
@@ -700,6 +781,11 @@ proc ::zedet::clkq::results {parsed corner_name cell} {
         dict set results data_to_store $latch $sense $stages
     }
 
+    if {$edges eq "rise"} {
+        dict set results data_to_store [ordered [dict get $results data_to_store] $edges]
+        dict set results edges $edges
+        return $results
+    }
     foreach bit {0 1} {
         if {[catch {hold_search [dict get $parsed hold $bit settled] [dict get $parsed hold $bit trial] \
                 $bit $vdd [hold_bracket $cell] [bench_get halvings] [bench_get growth]} hold]} {
@@ -712,11 +798,11 @@ proc ::zedet::clkq::results {parsed corner_name cell} {
 }
 
 # Edge and sense keys in rise, fall order
-proc ::zedet::clkq::ordered {edges} {
+proc ::zedet::clkq::ordered {values {edges {rise fall}}} {
     set result {}
-    foreach edge {rise fall} {
+    foreach edge $edges {
         foreach sense {rise fall} {
-            dict set result $edge $sense [dict get $edges $edge $sense]
+            dict set result $edge $sense [dict get $values $edge $sense]
         }
     }
     return $result
@@ -731,26 +817,29 @@ proc ::zedet::clkq::result_path {cell corner_name} {
 
 proc ::zedet::clkq::write_results {path results header} {
     set lines [list "# $header"]
-    foreach key {cell corner vdd temp load_fF ramp_ps seconds} {
+    set edges [expr {[dict exists $results edges] ? [dict get $results edges] : {rise fall}}]
+    foreach key {cell corner vdd temp load_fF ramp_ps seconds edges} {
         if {[dict exists $results $key]} {
             lappend lines [list dict set clkq $key [dict get $results $key]]
         }
     }
-    foreach edge {rise fall} {
+    foreach edge $edges {
         lappend lines [list dict set clkq clock_to_q $edge [dict get $results clock_to_q $edge]]
     }
-    foreach edge {rise fall} {
+    foreach edge $edges {
         lappend lines [list dict set clkq skew $edge [dict get $results skew $edge]]
     }
     foreach key {stages data_to_store} {
-        foreach edge {rise fall} {
+        foreach edge $edges {
             foreach sense {rise fall} {
                 lappend lines [list dict set clkq $key $edge $sense [dict get $results $key $edge $sense]]
             }
         }
     }
-    foreach bit {0 1} {
-        lappend lines [list dict set clkq hold_falling $bit [dict get $results hold_falling $bit]]
+    if {"fall" in $edges} {
+        foreach bit {0 1} {
+            lappend lines [list dict set clkq hold_falling $bit [dict get $results hold_falling $bit]]
+        }
     }
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -760,12 +849,23 @@ proc ::zedet::clkq::write_results {path results header} {
 
 proc ::zedet::clkq::read_results {path} {
     set results [read_dict_file $path clkq "clock-to-Q results" " (make clkq writes them)"]
-    foreach key {cell corner clock_to_q stages skew data_to_store hold_falling} {
+    set edges {rise fall}
+    if {[dict exists $results edges]} {
+        set edges [dict get $results edges]
+        if {$edges ne "rise"} {
+            error "clock-to-Q results $path give edges \"$edges\", not rise alone"
+        }
+    }
+    set keys {cell corner clock_to_q stages skew data_to_store}
+    if {"fall" in $edges} {
+        lappend keys hold_falling
+    }
+    foreach key $keys {
         if {![dict exists $results $key]} {
             error "clock-to-Q results $path have no $key"
         }
     }
-    foreach edge {rise fall} {
+    foreach edge $edges {
         foreach sense {rise fall} {
             if {![dict exists $results clock_to_q $edge $sense]
                     || ![string is double -strict [dict get $results clock_to_q $edge $sense]]} {
@@ -773,7 +873,7 @@ proc ::zedet::clkq::read_results {path} {
             }
         }
     }
-    foreach bit {0 1} {
+    foreach bit [expr {"fall" in $edges ? {0 1} : {}}] {
         if {![dict exists $results hold_falling $bit hold_ps]
                 || ![string is double -strict [dict get $results hold_falling $bit hold_ps]]} {
             error "clock-to-Q results $path have no hold of a stored $bit"
@@ -800,12 +900,19 @@ proc ::zedet::clkq::run {cell corners} {
 
     set sources [list [netlist_path $cell] [netlist_path $shaper]]
     foreach corner_name $corners folder $folders {
-        set parsed [parse_log [file join $folder ngspice.log] $corner_name [clock_names $cell]]
+        set parsed [parse_log [file join $folder ngspice.log] $corner_name [clock_names $cell] [single_edge $cell]]
         set results [results $parsed $corner_name $cell]
         dict set results seconds [dict get $done $folder seconds]
         set path [result_path $cell $corner_name]
         write_results $path $results "Generated by tclsh char/main.tcl clkq $cell [join $corners]\
             from [join $sources {, }]"
+        if {[single_edge $cell]} {
+            puts [format "clkq %s %s: CLK rise to Q %.1f/%.1f ps (Q rise/fall), ngspice %.1f s" \
+                $cell $corner_name [dict get $results clock_to_q rise rise] \
+                [dict get $results clock_to_q rise fall] [dict get $results seconds]]
+            puts "wrote $path"
+            continue
+        }
         puts [format "clkq %s %s: CLK rise to Q %.1f/%.1f ps, CLK fall to Q %.1f/%.1f ps (Q rise/fall),\
             hold of 0/1 %.1f/%.1f ps, ngspice %.1f s" $cell $corner_name \
             [dict get $results clock_to_q rise rise] [dict get $results clock_to_q rise fall] \

@@ -552,4 +552,148 @@ test clkq-one-inverter-deck {the deck of a one-inverter cell saves and times no 
     set zedet::char::netlist_folder $saved_netlists
 } -result {0 0 fall=1}
 
+# Single edge
+
+set single zedet_sc_hd__dff_ms_1
+
+proc single_case {{path ""}} {
+    if {$path eq ""} {
+        set path [file join $::cases single ngspice.log]
+    }
+    zedet::clkq::parse_log $path tt_027C_1v80 [zedet::clkq::clock_names $::single] 1
+}
+
+# The single-edge good log with one exact line replaced
+proc single_edited {name old new} {
+    set text [read_text [file join $::cases single ngspice.log]]
+    set at [string first $old\n $text]
+    if {$at < 0 || [string first $old\n $text [expr {$at + 1}]] >= 0} {
+        error "test edit: \"$old\" is not exactly one line of the single-edge case"
+    }
+    set path [file join $::work $name ngspice.log]
+    write_text $path [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
+    return $path
+}
+
+proc single_netlists {folder {left_out {}}} {
+    file mkdir $folder
+    write_text [file join $folder sky130_fd_sc_hd__inv_1.spice] \
+        "* ports only\n.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends sky130_fd_sc_hd__inv_1\n"
+    set nets {}
+    foreach net {ckn ckp ss ssb db sm} {
+        if {$net ni $left_out} { lappend nets $net }
+    }
+    write_text [file join $folder $::single.spice] \
+        "* stand-in\n.subckt $::single CLK D VGND VNB VPB VPWR Q\nCw0 [join $nets { }] 1f\n.ends $::single\n"
+    return $folder
+}
+
+test clkq-single-edges {the single-edge reference captures at the rising edge and the DETFFs at both} -body {
+    list [zedet::clkq::edges_of $single] [zedet::clkq::edges_of $cell] \
+        [zedet::clkq::single_edge $single] [zedet::clkq::single_edge $one]
+} -result {rise {rise fall} 1 0}
+
+test clkq-single-mode-unknown {an entry capturing at the falling edge alone fails} -setup {
+    set saved_probes $zedet::clkq::probes
+    dict set zedet::clkq::probes $single edges {fall}
+} -body {
+    zedet::clkq::edges_of $single
+} -cleanup {
+    set zedet::clkq::probes $saved_probes
+} -returnCodes error -result {clock-to-Q probes of zedet_sc_hd__dff_ms_1 give edges "fall", neither {rise fall} nor {rise}}
+
+test clkq-single-probe-no-store {an entry with no rising-edge store fails before any deck is written} -setup {
+    set saved_probes $zedet::clkq::probes
+    dict set zedet::clkq::probes $single store {fall sm}
+    set zedet::char::netlist_folder [single_netlists [file join $work single_nets]]
+} -body {
+    zedet::clkq::check_nets $single
+} -cleanup {
+    set zedet::clkq::probes $saved_probes
+    set zedet::char::netlist_folder $saved_netlists
+} -returnCodes error -result {clock-to-Q probes of zedet_sc_hd__dff_ms_1 have no rise-edge store}
+
+test clkq-single-probe-no-select {an entry with no select for Q falling fails} -setup {
+    set saved_probes $zedet::clkq::probes
+    dict set zedet::clkq::probes $single select {rise {rise clock_n}}
+} -body {
+    zedet::clkq::check_probes $single
+} -cleanup {
+    set zedet::clkq::probes $saved_probes
+} -returnCodes error -result {clock-to-Q probes of zedet_sc_hd__dff_ms_1 have no select for the rise edge with Q fall}
+
+test clkq-single-net-missing {a netlist without the master's storage net fails} -setup {
+    set zedet::char::netlist_folder [single_netlists [file join $work single_no_sm] sm]
+} -body {
+    zedet::clkq::check_nets $single
+} -cleanup {
+    set zedet::char::netlist_folder $saved_netlists
+} -returnCodes error -match glob -result {*has no net sm, which the clock-to-Q bench probes}
+
+test clkq-single-deck {the single-edge deck times the rising edges only, with no hold search} -setup {
+    set zedet::char::netlist_folder [single_netlists [file join $work single_nets]]
+} -body {
+    set folder [file join $work single_deck]
+    zedet::clkq::write_deck $folder tt_027C_1v80 $single
+    set run [read_text [file join $folder run.sp]]
+    set circuit [read_text [file join $folder tt_027C_1v80.cir]]
+    list [regexp -all -inline -line {^echo "zedet \S+ (?:clock|data) \S+ \S+} $run] \
+        [regexp -all -line {^alterparam} $run] [regexp -all -line {^tran } $run] \
+        [regexp -inline -line {^save .*$} $run] [regexp -inline -line {^Vd .*$} $circuit]
+} -cleanup {
+    set zedet::char::netlist_folder $saved_netlists
+} -result {{{echo "zedet tt_027C_1v80 clock rise rise} {echo "zedet tt_027C_1v80 clock rise fall}\
+ {echo "zedet tt_027C_1v80 data rise rise} {echo "zedet tt_027C_1v80 data rise fall}} 0 1\
+ {{save v(clk) v(d) v(q) v(xdut.ckn) v(xdut.ckp) v(xdut.ss) v(xdut.ssb) v(xdut.db) v(xdut.sm)}}\
+ {{Vd d_in 0 pwl(0 {vdd*(1-dfirst)} 9.95n {vdd*(1-dfirst)} 10.05n {vdd*dfirst} 17.95n {vdd*dfirst} 18.05n {vdd*(1-dfirst)})}}}
+
+test clkq-single-results {a single-edge run gives the rising edge's figures and no hold} -body {
+    set results [zedet::clkq::results [single_case] tt_027C_1v80 $single]
+    list [dict get $results clock_to_q] [dict get $results stages rise fall] [dict get $results skew] \
+        [dict keys [dict get $results data_to_store]] [dict exists $results hold_falling] [dict get $results edges]
+} -result {{rise {rise 543.3 fall 534.2}} {clk_ckn 64.0 ckn_ckp 252.2 select ckp select_m 48.0 m_mn 99.1 mn_q 70.9} {rise 252.2} rise 0 rise}
+
+test clkq-single-round-trip {single-edge results read back with their edges and without a hold} -body {
+    set results [zedet::clkq::results [single_case] tt_027C_1v80 $single]
+    set path [file join $work single_results tt_027C_1v80.tcl]
+    zedet::clkq::write_results $path $results "Generated by a test"
+    set back [zedet::clkq::read_results $path]
+    list [dict get $back edges] [dict get $back clock_to_q] [dict exists $back hold_falling] \
+        [llength [regexp -all -inline -line {^dict set clkq \S+ fall} [read_text $path]]]
+} -result {rise {rise {rise 543.3 fall 534.2}} 0 0}
+
+test clkq-single-results-edges-garbled {a results file giving edges fall alone fails} -body {
+    set path [file join $work single_results_fall.tcl]
+    write_text $path "# test\ndict set clkq cell x\ndict set clkq corner tt_027C_1v80\ndict set clkq edges fall\n"
+    zedet::clkq::read_results $path
+} -returnCodes error -match glob -result {*give edges "fall", not rise alone}
+
+test clkq-single-results-no-rise-fall {a single-edge results file without Q falling fails} -body {
+    set path [file join $work single_results_short.tcl]
+    write_text $path "# test\ndict set clkq cell x\ndict set clkq corner tt_027C_1v80\ndict set clkq edges rise\ndict set clkq clock_to_q {rise {rise 1}}\ndict set clkq stages {}\ndict set clkq skew {}\ndict set clkq data_to_store {}\n"
+    zedet::clkq::read_results $path
+} -returnCodes error -match glob -result {*have no rise-edge delay for Q fall}
+
+test clkq-single-log-missing-event {a single-edge log without the Q falling clock line fails} -body {
+    single_case [single_edited no_fall \
+        {zedet tt_027C_1v80 clock rise fall 2.00533E-08 2.01173E-08 2.03695E-08 2.04175E-08 2.05166E-08 2.05875E-08 1.8 8.11772E-09} \
+        {zedet tt_027C_1v80 step main2}]
+} -returnCodes error -match glob -result {*no clock-to-Q at the rise clock edge with Q fall (tt_027C_1v80)}
+
+test clkq-single-log-hold {a hold line in a single-edge log fails} -body {
+    single_case [single_edited with_hold {zedet end} \
+        "zedet tt_027C_1v80 hold 0 settled 8.03052E-09 8.5001E-09 1.8 7.17374E-09\nzedet end"]
+} -returnCodes error -match glob -result {*hold line "tt_027C_1v80 hold 0 settled*" in a single-edge run}
+
+test clkq-single-log-garbled {a single-edge clock line one crossing short fails} -body {
+    single_case [single_edited short \
+        {zedet tt_027C_1v80 clock rise rise 1.20533E-08 1.21193E-08 1.23623E-08 1.24075E-08 1.24761E-08 1.25966E-08 -2.80013E-07 1.8} \
+        {zedet tt_027C_1v80 clock rise rise 1.20533E-08 1.21193E-08 1.23623E-08 1.24075E-08 1.25966E-08 -2.80013E-07 1.8}]
+} -returnCodes error -match glob -result {*unparsed line "tt_027C_1v80 clock rise rise*}
+
+test clkq-single-log-empty {a missing single-edge log fails} -body {
+    single_case [file join $work nowhere single ngspice.log]
+} -returnCodes error -match glob -result {*no log */nowhere/single/ngspice.log}
+
+
 cleanupTests
