@@ -31,15 +31,18 @@ check-fits:
 fits-doc:
 	$(CHAR) doc
 
-# Clock-to-Q bench of each sized flip-flop, one ngspice process per corner in parallel.
-# CLKQ_CELLS can name a single cell.
-CLKQ_CELLS ?= $(SIZED_CELLS)
+# Clock-to-Q bench of each sized flip-flop and of the kit's dfxtp_1, one ngspice process per
+# corner in parallel. CLKQ_CELLS can name a single cell.
+CLKQ_CELLS ?= $(SIZED_CELLS) sky130_fd_sc_hd__dfxtp_1
 CLKQ_CORNERS := ss_125C_1v60 tt_027C_1v80 ff_n40C_1v95
 CLKQ_RESULTS := $(foreach cell,$(CLKQ_CELLS),$(CLKQ_CORNERS:%=build/clkq/$(cell)/%.tcl))
 
 clkq: $(CLKQ_RESULTS)
 $(CLKQ_CORNERS:%=build/clkq/\%/%.tcl) &: build/extracted/%.spice build/extracted/sky130_fd_sc_hd__inv_1.spice $(CHAR_SOURCES) char/clkq.tcl
 	@start=$$SECONDS; $(CHAR) clkq $* $(CLKQ_CORNERS); status=$$?; echo "time clkq $*: $$((SECONDS - start)) s"; exit $$status
+
+# The sizing document sets dff_ms_1 beside dfxtp_1
+sizing-doc: $(CLKQ_CORNERS:%=build/clkq/sky130_fd_sc_hd__dfxtp_1/%.tcl)
 
 # Characterisation for the Liberty writer, one ngspice process per cell and corner, all in parallel
 CHAR_CELLS ?= zedet_sc_hd__detff_tg_1 zedet_sc_hd__detff_c2mos_1 zedet_sc_hd__dff_ms_1

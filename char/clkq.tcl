@@ -32,7 +32,8 @@ namespace eval ::zedet::clkq {
     # slower than its clock path, and at ss_125C_1v60 a stored 0 still held with
     # D returning 232 ps ahead of the edge, below the bench's bracket. At
     # -1024 ps the return fell before the search window opens, so it starts at
-    # -768 ps.
+    # -768 ps. The kit's dfxtp_1 is the same master-slave flip-flop as our
+    # dff_ms_1, with its slave's transmission gate as the merge.
     variable probes [dict create \
         zedet_sc_hd__detff_tg_1 {
             clock_n ckn clock_p ckp merge m merge_n mn data_n db
@@ -49,6 +50,12 @@ namespace eval ::zedet::clkq {
             edges {rise}
             clock_n ckn clock_p ckp merge ss merge_n ssb data_n db
             store {rise sm}
+            select {rise {rise clock_n fall clock_p}}
+        } \
+        sky130_fd_sc_hd__dfxtp_1 {
+            edges {rise}
+            clock_n a_27_47 clock_p a_193_47 merge a_891_413 merge_n a_1059_315 data_n a_381_47
+            store {rise a_466_413}
             select {rise {rise clock_n fall clock_p}}
         } \
     ]
