@@ -503,7 +503,9 @@ proc zedet::le::stage_cin_fF {stage topology widths fits leaves} {
 
 # Share of a stage's input capacitance that lies on its input net. A transmission gate entered
 # at one clock phase has only its n gate there, and its p gate is a fixed load of the other phase,
-# so the stage before it drives only this share of the stage's size.
+# so the stage before it drives only this share of the stage's size. A share over 1 is branching
+# inside the stage: devices of its size keys off the path that sit on the same input net, such
+# as the p clock device of Topology B's other merge clocked inverter.
 proc zedet::le::stage_share {stage topology leaves} {
     set gate [dict get $stage gate]
     set on_input 0.0
@@ -513,10 +515,6 @@ proc zedet::le::stage_share {stage topology leaves} {
         }
     }
     set share [expr {$on_input / [leaf_pin_width $leaves $gate [dict get $stage pin]]}]
-    if {$share > 1 + 1e-9} {
-        error "stage [dict get $stage from] -> [dict get $stage to]: its input devices take\
-            [format %.3f $share] times the leaf width of $gate pin [dict get $stage pin]"
-    }
     expr {abs($share - 1) < 1e-9 ? 1.0 : $share}
 }
 

@@ -870,14 +870,24 @@ test le-share-both-gates {n and p gates both on the input net, as in Topology A'
     le_share {a_n b_p} {a_n pass_n a_p pass_p}
 } -result 1.0
 
-test le-share-past-one {input devices just past the pin's leaf width fail} -body {
+test le-share-past-one {input devices just past the pin's leaf width give a share just over 1} -body {
     set leaves $::le_share_leaves
     dict set ::le_share_leaves tg {{key pass_n type nfet gate S width 0.36} {key pass_p type pfet gate S width 0.42}
         {key wide type nfet gate A width 0.7800000018}}
-    le_share {a_n} {a_n wide}
+    expr {[le_share {a_n} {a_n wide}] > 1.0}
 } -cleanup {
     set ::le_share_leaves $leaves
-} -returnCodes error -match glob -result {stage CKP -> Y: its input devices take 1.000 times the leaf width of tg pin S}
+} -result 1
+
+test le-share-branch {an n clock device and another inverter's p clock device on one net, as in Topology B's merge} -body {
+    set leaves $::le_share_leaves
+    dict set ::le_share_leaves clk {{key clock_n type nfet gate CLK width 0.36} {key clock_p type pfet gate CLK_N width 0.42}}
+    format %.4f [zedet::le::stage_share [dict create from CKP to M gate clk pin CLK input {m_n f_p} \
+        sets {m_n clock_n f_p clock_p}] \
+        [dict create devices {m_n nfet M CKP X m_n  f_p pfet M CKP X f_p}] $::le_share_leaves]
+} -cleanup {
+    set ::le_share_leaves $leaves
+} -result 2.1667
 
 test le-share-just-inside {input devices within 1e-9 of the pin's leaf width give exactly 1} -body {
     set leaves $::le_share_leaves

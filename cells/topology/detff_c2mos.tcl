@@ -58,9 +58,10 @@ dict set topology devices {
 # merge's clock gates load CKN and CKP, and the least-delay merge size jumps between its clamp and
 # about six times that as those loads move, so the rounds never meet.
 # The merge stage's clock pin (clkinv_1 CLK) is one n device, but CKP also gates the p clock
-# device of the other merge clocked inverter, which is off the path. Stage 2 carries that as a
-# branch of 1 + muxck_p / muxck_n at the leaf's ratio, 1 + 0.42 / 0.36. In the same way DB gates
-# the data devices of both latch input clocked inverters, so the input inverter has a branch of 2.
+# device of the other merge clocked inverter, which is off the path. The sizer counts every device
+# of a stage's size keys on its input net, so CKN to CKP drives 1 + 0.42 / 0.36 of the merge's
+# pin. In the same way DB gates the data devices of both latch input clocked inverters, and the
+# input inverter drives twice the latch's pin. Both branches are therefore 1.
 # The wire loads are each node's wiring, read off the extraction of the first drawing (signoff
 # extract of the layout of commit 468326d, parasitics c). The 1.2 fF of CKN to CKP coupling is
 # counted twice on each, because the two swing in opposite directions.
@@ -82,7 +83,7 @@ dict set topology paths {
                 sets {clk1_n X0 clk1_p X1}
                 fixed {{gate latck_n} {gate latck_p} {gate keep_n} {gate keep_p}
                     {gate muxck_n} {gate muxck_p} {wire 7.2}}}
-            {from CKN to CKP gate sky130_fd_sc_hd__inv_1 pin A branch 2.17
+            {from CKN to CKP gate sky130_fd_sc_hd__inv_1 pin A branch 1
                 sets {clk2_n X0 clk2_p X1}
                 fixed {{gate latck_n} {gate latck_p} {gate keep_n} {gate keep_p} {wire 7.3}}}
             {from CKP to M gate zedet_sc_hd__clkinv_1 pin CLK branch 1
@@ -98,7 +99,7 @@ dict set topology paths {
         pin_wire 0.25
         load {{gate fwd_n} {gate fwd_p} {gate mux_n} {gate mux_p} {wire 2.3}}
         stages {
-            {from D to DB gate sky130_fd_sc_hd__inv_1 pin A branch 2
+            {from D to DB gate sky130_fd_sc_hd__inv_1 pin A branch 1
                 sets {in_n X0 in_p X1}
                 fixed {{wire 3.2}}}
             {from DB to SR gate zedet_sc_hd__clkinv_1 pin A branch 1
