@@ -24,7 +24,10 @@ namespace eval zedet::sizing {
     }
     variable shown {mean edge edge_wiring}
 
-    variable example {corner tt_027C_1v80 input rise output fall model edge}
+    variable example {cell zedet_sc_hd__detff_tg_1 corner tt_027C_1v80 input rise output fall model edge}
+
+    # Our cell and the kit cell that the bench measures beside it
+    variable kit_pairs {zedet_sc_hd__dff_ms_1 sky130_fd_sc_hd__dfxtp_1}
 
     # Hand-sized Topology A measured by make clkq at commit 5b771d0, in ps
     variable reference {
@@ -161,7 +164,8 @@ proc zedet::sizing::number {data keys what} {
 }
 
 # Measured figures of one cell at one corner. The merge is timed again from CKP, as the model
-# times it: where the bench timed it from CKN, CKN to CKP is taken off.
+# times it: where the bench timed it from CKN, CKN to CKP is taken off. The stages must add up to
+# the clock-to-Q delay within the bench's rounding.
 proc zedet::sizing::read_measured {cell corner} {
     variable results_root
     variable sum_tolerance_ps
@@ -174,15 +178,21 @@ proc zedet::sizing::read_measured {cell corner} {
         }
     }
 
-    set measured [dict create path $path load_fF [number $results load_fF $what]]
-    foreach edge {rise fall} {
+    set edges [zedet::clkq::edges_of $cell]
+    set written [expr {[dict exists $results edges] ? [dict get $results edges] : {rise fall}}]
+    if {$written ne $edges} {
+        error "$what are for clock edges [join $written { and }], not [join $edges { and }]"
+    }
+    set keys [list clk_ckn ckn_ckp select_m {*}[output_keys $cell]]
+    set measured [dict create path $path load_fF [number $results load_fF $what] edges $edges]
+    foreach edge $edges {
         foreach sense {rise fall} {
             set total [number $results [list clock_to_q $edge $sense] $what]
             if {$total <= 0} {
                 error "$what: clock_to_q $edge $sense is $total ps, not above zero"
             }
             set values {}
-            foreach key {clk_ckn ckn_ckp select_m m_mn mn_q} {
+            foreach key $keys {
                 dict set values $key [number $results [list stages $edge $sense $key] $what]
             }
             if {![dict exists $results stages $edge $sense select]} {
@@ -197,7 +207,7 @@ proc zedet::sizing::read_measured {cell corner} {
                 error "$what: stages $edge $sense select is \"$select\", neither ckn nor ckp"
             }
             set stages [list [dict get $values clk_ckn] [dict get $values ckn_ckp] $merge \
-                [dict get $values m_mn] [dict get $values mn_q]]
+                {*}[lmap key [output_keys $cell] {dict get $values $key}]]
             set sum [tcl::mathop::+ {*}$stages]
             if {abs($sum - $total) > $sum_tolerance_ps} {
                 error "$what: the stages at CLK $edge, Q $sense add up to [format %.2f $sum] ps,\
@@ -208,7 +218,7 @@ proc zedet::sizing::read_measured {cell corner} {
         }
         dict set measured skew $edge [number $results [list skew $edge] $what]
     }
-    foreach latch {rise fall} {
+    foreach latch $edges {
         foreach sense {rise fall} {
             set values {}
             foreach key {d_store d_db db_store} {
@@ -221,10 +231,28 @@ proc zedet::sizing::read_measured {cell corner} {
             dict set measured data $latch $sense $values
         }
     }
-    foreach bit {0 1} {
-        dict set measured hold $bit [number $results [list hold_falling $bit hold_ps] $what]
+    if {"fall" in $edges} {
+        foreach bit {0 1} {
+            dict set measured hold $bit [number $results [list hold_falling $bit hold_ps] $what]
+        }
     }
     return $measured
+}
+
+# Bench stages after the merge: M to MN to Q, or M to Q through one output inverter
+proc zedet::sizing::output_keys {cell} {
+    if {[dict exists [zedet::clkq::probes_of $cell] merge_n]} {
+        return {m_mn mn_q}
+    }
+    return {m_q}
+}
+
+proc zedet::sizing::edges_of {data} {
+    zedet::clkq::edges_of [dict get $data cell]
+}
+
+proc zedet::sizing::single_edge {data} {
+    expr {[edges_of $data] eq "rise"}
 }
 
 # Capacitance value of a SPICE line in fF: a plain number of farads or one with a f, p, n or u scale
@@ -325,22 +353,29 @@ proc zedet::sizing::data_edges {path input} {
 }
 
 # What the bench measures of a path: {clock} for CLK to Q through the probed clock pair, merge and
-# output pair, or {data LATCH} for D into a latch's storage net.
+# output stages, {data LATCH} for D into a latch's storage net in one stage, or {untimed NET} for a
+# D path that ends at a net the bench does not time. A CLK path that matches nothing fails.
 proc zedet::sizing::bench_kind {cell name path} {
     set probe [zedet::clkq::probes_of $cell]
     set nodes [lmap stage [dict get $path stages] {string tolower [dict get $stage to]}]
     if {[dict get $path merge] > 0} {
-        set expected [list [dict get $probe clock_n] [dict get $probe clock_p] \
-            [dict get $probe merge] [dict get $probe merge_n] q]
+        set expected [list [dict get $probe clock_n] [dict get $probe clock_p] [dict get $probe merge]]
+        if {[dict exists $probe merge_n]} {
+            lappend expected [dict get $probe merge_n]
+        }
+        lappend expected q
         if {[dict get $path pin] eq "CLK" && [dict get $path merge] == 3 && $nodes eq $expected} {
             return clock
         }
-    } elseif {[llength $nodes] == 1} {
-        dict for {latch net} [dict get $probe store] {
-            if {$net eq [lindex $nodes 0] && [dict get $path pin] eq "D"} {
-                return [list data $latch]
+    } elseif {[dict get $path pin] eq "D"} {
+        if {[llength $nodes] == 1} {
+            dict for {latch net} [dict get $probe store] {
+                if {$net eq [lindex $nodes 0]} {
+                    return [list data $latch]
+                }
             }
         }
+        return [list untimed [lindex $nodes end]]
     }
     error "path $name of $cell ([dict get $path pin] to [lindex $nodes end]) matches no\
         measurement of the clock-to-Q bench"
@@ -448,7 +483,7 @@ proc zedet::sizing::clock_cases {data name corner} {
     set rows [dict get $data at $corner table $name]
     set wired [dict get $data at $corner wired $name]
     set cases {}
-    foreach input {rise fall} {
+    foreach input [edges_of $data] {
         foreach output {rise fall} {
             set edges [clock_edges $path $input $output]
             set case [dict create edges $edges \
@@ -639,6 +674,21 @@ proc zedet::sizing::clock_section {data name} {
     set cell [dict get $data cell]
     set path [dict get $data paths $name]
     set lines [heading "Clock to Q" ~]
+    set count [expr {2 * [llength [edges_of $data]]}]
+
+    if {[single_edge $data]} {
+        lappend lines {*}[para "$cell takes D at the rising CLK edge only, so it has two cases, Q rising\
+            and Q falling, and no falling-edge figures."]
+    }
+    lappend lines {*}[para "Path $name runs [chain $path]. The output edge of each stage follows from\
+        the CLK edge and the Q sense:"]
+    set rows {}
+    foreach input [edges_of $data] {
+        foreach output {rise fall} {
+            lappend rows [list $input $output {*}[clock_edges $path $input $output]]
+        }
+    }
+    lappend lines {*}[table [list CLK Q {*}[stage_names $path]] $rows] ""
 
     set rows {}
     set summary {}
@@ -670,7 +720,7 @@ proc zedet::sizing::clock_section {data name} {
     }
     lappend lines {*}[table $header $rows] ""
 
-    lappend lines {*}[para "Averaged over the four CLK edge and Q sense cases, the models stand as\
+    lappend lines {*}[para "Averaged over the [count_word $count] CLK edge and Q sense cases, the models stand as\
         follows. The worst error is the one of greatest size, with its sign."]
     set rows {}
     dict for {model corners} $summary {
@@ -683,14 +733,14 @@ proc zedet::sizing::clock_section {data name} {
 
     if {[dict exists $reference $cell]} {
         set commit [dict get $reference $cell commit]
-        lappend lines {*}[para "The hand-sized cell was measured by make clkq at commit $commit. Its\
-            figures are kept here as the reference for the sized cell."]
+        lappend lines {*}[para "Before it was sized by logical effort, $cell was sized by hand and\
+            measured by make clkq at commit $commit. Those figures are kept here as its reference."]
         set rows {}
         foreach corner [dict get $data corners] {
             if {![dict exists $reference $cell corners $corner]} {
                 error "the $commit reference has no figures for $cell at $corner"
             }
-            foreach input {rise fall} {
+            foreach input [edges_of $data] {
                 foreach output {rise fall} {
                     set before [dict get $reference $cell corners $corner clock_to_q $input $output]
                     set now [dict get $data at $corner measured clock $input $output total]
@@ -713,7 +763,7 @@ proc zedet::sizing::stage_section {data name} {
     set lines [heading "Stage by stage" ~]
 
     set from_n {}
-    foreach input {rise fall} {
+    foreach input [edges_of $data] {
         foreach output {rise fall} {
             set select [dict get $data at [lindex [dict get $data corners] 0] measured clock $input $output select]
             if {$select eq "ckn"} {
@@ -722,11 +772,19 @@ proc zedet::sizing::stage_section {data name} {
         }
     }
     set merge_name [lindex $names [expr {$merge - 1}]]
-    lappend lines {*}[para "The bench times the merge from the clock net at the mux device that passes\
-        the new level of M well. For [join $from_n { and }] that is CKN, and we take the measured CKN \u2192 CKP\
-        off it, so the merge row ($merge_name) is timed from CKP as the model times it and the five\
-        stages add up to the clock-to-Q delay. A negative merge delay means that M crossed half VDD\
-        before CKP did."]
+    set merge_net [dict get [lindex [dict get $path stages] [expr {$merge - 1}]] to]
+    set count [count_word [llength $names]]
+    set cases [count_word [expr {2 * [llength [edges_of $data]]}]]
+    if {[llength $from_n] > 0} {
+        set from_ckn "For [join $from_n { and }] that is CKN, and we take the measured CKN \u2192 CKP\
+            off it, so the merge row ($merge_name) is timed from CKP as the model times it and the $count\
+            stages add up to the clock-to-Q delay."
+    } else {
+        set from_ckn "That is CKP in every case, so the $count stages add up to the clock-to-Q delay."
+    }
+    lappend lines {*}[para "The bench times the merge from the clock net at the device that passes\
+        the new level of $merge_net well. $from_ckn A negative merge delay means that $merge_net crossed\
+        half VDD before CKP did."]
 
     set gaps {}
     foreach corner [dict get $data corners] {
@@ -756,7 +814,7 @@ proc zedet::sizing::stage_section {data name} {
     }
 
     lappend lines {*}[para "The gap is the measured stage delay less the predicted one, averaged over\
-        the four CLK edge and Q sense cases, so a positive gap is a stage the model makes too fast."]
+        the $cases CLK edge and Q sense cases, so a positive gap is a stage the model makes too fast."]
     set rows {}
     foreach corner [dict get $data corners] {
         set totals {edge 0.0 edge_wiring 0.0}
@@ -814,23 +872,45 @@ proc zedet::sizing::data_section {data name latch} {
     return $lines
 }
 
+# D path that ends at a net the bench does not time
+proc zedet::sizing::untimed_section {data name net} {
+    set path [dict get $data paths $name]
+    set probe [zedet::clkq::probes_of [dict get $data cell]]
+    set stores [join [lmap edge [edges_of $data] {string toupper [dict get $probe store $edge]}] " and "]
+    set lines [heading "D to storage" ~]
+    lappend lines {*}[para "Path $name runs [chain $path]. The bench times D into $stores, the nets\
+        that hold the bit inverted, and not into [string toupper $net], so this path has no measured\
+        delay here. Its predictions stand in the sizing tables above."]
+    return $lines
+}
+
 proc zedet::sizing::skew_section {data} {
     variable reference
     set cell [dict get $data cell]
-    set lines [heading "Clock skew and hold" ~]
+    set single [single_edge $data]
+    set lines [heading [expr {$single ? "Clock skew" : "Clock skew and hold"}] ~]
     set has_reference [dict exists $reference $cell]
     set header {corner figure now}
     if {$has_reference} {
         lappend header "hand-sized, [dict get $reference $cell commit]"
     }
-    lappend lines {*}[para "Skew is CKP's crossing less CKN's, the larger of the two events per clock\
-        edge, so a positive skew is CKP behind. Hold is the least time after the falling CLK edge\
-        for which D must keep the bit that the falling-edge latch takes."]
+    if {$single} {
+        lappend lines {*}[para "Skew is CKP's crossing less CKN's, the larger of the two events at the\
+            rising CLK edge, so a positive skew is CKP behind. The bench runs no hold search for a\
+            single-edge cell."]
+        set labels {"skew, CLK rise"}
+        set figures {{skew rise}}
+    } else {
+        lappend lines {*}[para "Skew is CKP's crossing less CKN's, the larger of the two events per clock\
+            edge, so a positive skew is CKP behind. Hold is the least time after the falling CLK edge\
+            for which D must keep the bit that the falling-edge latch takes."]
+        set labels {"skew, CLK rise" "skew, CLK fall" "hold of a stored 0" "hold of a stored 1"}
+        set figures {{skew rise} {skew fall} {hold 0} {hold 1}}
+    }
     set rows {}
     foreach corner [dict get $data corners] {
         set measured [dict get $data at $corner measured]
-        foreach label {"skew, CLK rise" "skew, CLK fall" "hold of a stored 0" "hold of a stored 1"} \
-                keys {{skew rise} {skew fall} {hold 0} {hold 1}} {
+        foreach label $labels keys $figures {
             set row [list $corner $label [ps [dict get $measured {*}$keys]]]
             if {$has_reference} {
                 lappend row [ps [dict get $reference $cell corners $corner {*}$keys]]
@@ -857,7 +937,7 @@ proc zedet::sizing::sized_section {data} {
         foreach corner [dict get $data corners] {
             set rows_at [dict get $data at $corner sized_table $name]
             set row [list $corner [ps [zedet::le::predict_path $rows_at]]]
-            foreach input {rise fall} {
+            foreach input [expr {$clock ? [edges_of $data] : {rise fall}}] {
                 if {$clock} {
                     foreach output {rise fall} {
                         lappend row [ps [zedet::le::predict_path $rows_at [clock_edges $path $input $output]]]
@@ -872,7 +952,7 @@ proc zedet::sizing::sized_section {data} {
         set end [dict get [lindex [dict get $path stages] end] to]
         if {$clock} {
             set header [list corner mean]
-            foreach input {rise fall} {
+            foreach input [edges_of $data] {
                 foreach output {rise fall} {
                     lappend header "$pin $input, $end $output"
                 }
@@ -941,6 +1021,10 @@ proc zedet::sizing::analysis_section {data name} {
     set wiring [dict get $data wiring]
     set n_net [dict get [lindex $stages 0] to]
     set p_net [dict get [lindex $stages 1] to]
+    set merge_stage [lindex $stages [expr {[dict get $path merge] - 1}]]
+    set merge_net [dict get $merge_stage to]
+    set merge_fit "[dict get $merge_stage gate] [dict get $merge_stage pin]"
+    set single [single_edge $data]
     set lines [heading "Where the gap comes from" ~]
 
     set cases_at {}
@@ -1024,8 +1108,8 @@ proc zedet::sizing::analysis_section {data name} {
     } else {
         set lead "Wiring does not explain the gap here, although it is large."
     }
-    lappend lines {*}[para "$lead Both clock nets reach the\
-        transmission gates and keepers of both latches and the mux, and at $middle\
+    lappend lines {*}[para "$lead Both clock nets reach every clocked device of the\
+        cell's latches and its merge, and at $middle\
         [join $clock_nets {, and }]. No fit covers this wiring, because each fit was made on a single\
         leaf gate. The sizer counts it from the wire loads in the topology file, read off an earlier\
         extraction, while the mean and edge models here leave those out to show what the gates alone\
@@ -1074,9 +1158,9 @@ proc zedet::sizing::analysis_section {data name} {
     lappend lines {*}[para "$left Effects that the model leaves out remain, and we have not measured\
         any of them on its own here. Every fit was made with an inv_1 driving the pin, while the\
         inverter that makes $p_net is driven by the slow edge of the loaded $n_net, and the merge by\
-        the slow edge of $p_net. The pass devices on the clock nets have a gate capacitance that\
-        depends on the levels at their source and drain, which the S fit took at one set of levels.\
-        $ratio_sentence"]
+        the slow edge of $p_net. The clocked devices on the clock nets have a gate capacitance that\
+        depends on the levels at their source and drain, which the $merge_fit fit took at one set of\
+        levels. $ratio_sentence"]
 
     # select skew and the merge
     set merge [expr {[dict get $path merge] - 1}]
@@ -1104,16 +1188,23 @@ proc zedet::sizing::analysis_section {data name} {
         set conclusion ""
         if {$early_measured < $early_model} {
             set conclusion "So the skew does not lengthen the merge itself. It costs clock-to-Q through the\
-                $n_net \u2192 $p_net stage, which the model already has in series, and it shows most in\
-                the hold below."
+                $n_net \u2192 $p_net stage, which the model already has in series."
+            if {!$single} {
+                append conclusion " It shows most in the hold below."
+            }
         }
-        lappend lines {*}[para "Next is the select skew of the merge. $p_net lags $n_net by\
-            [ps [dict get $skews rise]] ps at a rising CLK and [ps [dict get $skews fall]] ps at a falling\
-            one ($middle). The S fit drives S_N as the exact complement of S, so in the fit one mux\
-            branch turns off as the other turns on, while in the cell both branches conduct for the\
-            length of the skew. Where the new level passes the device gated by $n_net, M starts to move\
+        if {$single} {
+            set lag "[ps [dict get $skews rise]] ps at a rising CLK ($middle)"
+        } else {
+            set lag "[ps [dict get $skews rise]] ps at a rising CLK and [ps [dict get $skews fall]] ps at a\
+                falling one ($middle)"
+        }
+        lappend lines {*}[para "Next is the select skew of the merge. $p_net lags $n_net by $lag. The\
+            $merge_fit fit drives its two clock phases as exact complements, so in the fit one branch\
+            turns off as the other turns on, while in the cell both conduct for the length of the\
+            skew. Where the new level passes the device gated by $n_net, $merge_net starts to move\
             at $n_net and $early, where the edge + wiring model has [ps $early_model] ps from $p_net.\
-            Where it passes the device gated by $p_net, M waits for $p_net and the merge takes\
+            Where it passes the device gated by $p_net, $merge_net waits for $p_net and the merge takes\
             [ps $late_measured] ps against [ps $late_model] ps. $conclusion"]
     }
 
@@ -1153,6 +1244,7 @@ proc zedet::sizing::analysis_section {data name} {
 
     # keepers
     set keeper_loads {}
+    set keeper_total 0.0
     set widths [zedet::le::drawn_widths [dict get $data topology] [dict get $data drawn width]]
     foreach index {0 1} {
         set stage [lindex $stages $index]
@@ -1165,11 +1257,18 @@ proc zedet::sizing::analysis_section {data name} {
         set load [zedet::le::loads_fF $gates [dict get $data topology] $widths \
             [dict get $data at $middle fits] [dict get $data leaves]]
         lappend keeper_loads [format "%.2f fF on %s" $load [dict get $stage to]]
+        set keeper_total [expr {$keeper_total + $load}]
     }
-    lappend lines {*}[para "The keepers' clock gates are in the fixed loads of both clock stages already\
-        ([join $keeper_loads { and }] at $middle), so they are not behind the gap."]
+    if {$keeper_total > 0} {
+        lappend lines {*}[para "The clock gates off the path, the keepers' among them, are in the fixed\
+            loads of both clock stages already ([join $keeper_loads { and }] at $middle), so they are not\
+            behind the gap."]
+    }
 
     # hold
+    if {$single} {
+        return $lines
+    }
     set measured [dict get $data at $middle measured]
     set rise_n [expr {([lindex [dict get $measured clock fall rise stages] 0] \
         + [lindex [dict get $measured clock fall fall stages] 0]) / 2.0}]
@@ -1177,16 +1276,29 @@ proc zedet::sizing::analysis_section {data name} {
         + [lindex [dict get $measured clock fall fall stages] 1]) / 2.0}]
     set hold0 [dict get $measured hold 0]
     set hold1 [dict get $measured hold 1]
-    if {$hold0 > $hold1} {
+    set data_gates {}
+    dict for {other kind} [dict get $data kinds] {
+        if {[lindex $kind 0] eq "data"} {
+            lappend data_gates [dict get [lindex [dict get $data paths $other stages] 0] gate]
+        }
+    }
+    set gated [expr {[llength $data_gates] > 0 && [lsort -unique $data_gates] eq "zedet_sc_hd__tgmux2i_1"}]
+    if {$hold0 > $hold1 && $gated} {
         set bits "A stored 0 is lost when D returns high, DB falls and the still open nfet passes the\
             low, which an nfet does well, so it needs [ps $hold0] ps of hold. A stored 1 would need the\
             same nfet to pass a rising DB, which it does poorly, so it needs [ps $hold1] ps."
     } else {
         set bits "A stored 0 needs [ps $hold0] ps of hold and a stored 1 needs [ps $hold1] ps."
     }
-    lappend lines {*}[para "The skew sets the falling-edge hold. At a falling CLK the falling-edge latch\
-        turns off its pfet when $n_net rises, [ps $rise_n] ps after CLK at $middle, but its nfet only\
-        when $p_net falls, [ps [expr {$rise_n + $fall_p}]] ps after CLK. $bits"]
+    if {$gated} {
+        lappend lines {*}[para "The skew sets the falling-edge hold. At a falling CLK the falling-edge latch\
+            turns off its pfet when $n_net rises, [ps $rise_n] ps after CLK at $middle, but its nfet only\
+            when $p_net falls, [ps [expr {$rise_n + $fall_p}]] ps after CLK. $bits"]
+    } else {
+        lappend lines {*}[para "At a falling CLK, $n_net rises [ps $rise_n] ps after CLK at $middle and\
+            $p_net falls [ps [expr {$rise_n + $fall_p}]] ps after CLK, and the falling-edge latch closes\
+            between the two. $bits"]
+    }
     return $lines
 }
 
@@ -1260,6 +1372,12 @@ proc zedet::sizing::example_section {data name} {
     lassign [input_widths $data $first_stage] drawn leaf
     set fit [dict get $data at $corner fits gate [dict get $first gate] [dict get $first pin]]
     set cell [dict get $data cell]
+    if {[dict exists [zedet::clkq::probes_of $cell] merge_n]} {
+        set follow "The merge and the output pair take Q's sense, and the clock pair alternates from CLK."
+    } else {
+        set follow "The merge moves against Q and the output inverter takes Q's sense, and the clock\
+            pair alternates from CLK."
+    }
 
     set lines [heading "Worked example" -]
     lappend lines {*}[para "We work one prediction through step by step: $cell, path $name at $corner, CLK\
@@ -1275,8 +1393,7 @@ proc zedet::sizing::example_section {data name} {
         [dict get $first to] $edge, so the $edge fit applies (g = [format %.3f [dict get $first g_$edge]],\
         p = [format %.3f [dict get $first p_$edge]]), and d = [format %.2f $tau] \u00d7 ([format %.3f [dict get $first g_$edge]] \u00d7\
         [format %.3f [dict get $first h]] + [format %.3f [dict get $first p_$edge]]) = [ps [lindex $delays 0]] ps.\
-        The merge and the output pair take Q's sense, and the clock pair alternates from CLK. The\
-        other stages follow in the same way:"]
+        $follow The other stages follow in the same way:"]
     set table_rows {}
     set index 0
     foreach row $rows edge $edges delay $delays {
@@ -1291,6 +1408,77 @@ proc zedet::sizing::example_section {data name} {
     lappend lines {*}[para "The path sums to [ps $sum] ps, against [ps $measured] ps measured\
         ([pct [error_pct $sum $measured]]%). A test recomputes every figure of this table from the\
         fits and sizes files with plain arithmetic."]
+    return $lines
+}
+
+# Kit comparison
+
+# Our single-edge cell beside the kit's flip-flop on the same bench. Both are read with the same
+# checks, so a kit result that is missing or garbled stops the document.
+proc zedet::sizing::kit_section {cells} {
+    variable kit_pairs
+    set lines {}
+    foreach data $cells {
+        set cell [dict get $data cell]
+        if {![dict exists $kit_pairs $cell]} {
+            continue
+        }
+        set kit [dict get $kit_pairs $cell]
+        set corners [dict get $data corners]
+        set middle [lindex $corners [expr {[llength $corners] / 2}]]
+        set edges [edges_of $data]
+        set at {}
+        foreach corner $corners {
+            dict set at $corner [read_measured $kit $corner]
+        }
+        set probe [zedet::clkq::probes_of $kit]
+        set ours [zedet::clkq::probes_of $cell]
+
+        lappend lines {*}[heading "$cell beside $kit" -]
+        lappend lines {*}[para "$kit is the kit's master-slave flip-flop, and we run the same clock-to-Q\
+            bench on its extracted layout, with the same shaped CLK and D and the same load on Q. Its\
+            nets are named by the extraction, so the bench probes\
+            [dict get $probe clock_n] and [dict get $probe clock_p] for CKN and CKP,\
+            [dict get $probe merge] and [dict get $probe merge_n] for\
+            [string toupper [dict get $ours merge]] and [string toupper [dict get $ours merge_n]], and\
+            [dict get $probe store rise] for the master's [string toupper [dict get $ours store rise]].\
+            Both cells take D at the rising CLK edge only."]
+        set rows {}
+        foreach corner $corners {
+            foreach input $edges {
+                foreach output {rise fall} {
+                    set now [dict get $data at $corner measured clock $input $output total]
+                    set other [dict get $at $corner clock $input $output total]
+                    lappend rows [list $corner $output [ps $now] [ps $other] \
+                        [pct [expr {100.0 * ($now - $other) / $other}]]]
+                }
+            }
+        }
+        lappend lines {*}[table [list corner Q $cell $kit "difference (%)"] $rows] ""
+
+        set path_name ""
+        dict for {name kind} [dict get $data kinds] {
+            if {$kind eq "clock"} {
+                set path_name $name
+            }
+        }
+        if {$path_name eq ""} {
+            error "$cell has no clock path to set beside $kit"
+        }
+        set names [stage_names [dict get $data paths $path_name]]
+        set rows {}
+        foreach input $edges {
+            foreach output {rise fall} {
+                foreach stage $names mine [dict get $data at $middle measured clock $input $output stages] \
+                        theirs [dict get $at $middle clock $input $output stages] {
+                    lappend rows [list $output $stage [ps $mine] [ps $theirs]]
+                }
+            }
+        }
+        lappend lines {*}[para "Stage by stage at $middle, with the merge timed from CKP as above and\
+            each kit stage in the row of the stage it matches:"]
+        lappend lines {*}[table [list Q stage $cell $kit] $rows] ""
+    }
     return $lines
 }
 
@@ -1312,6 +1500,8 @@ proc zedet::sizing::cell_section {data} {
     dict for {name kind} [dict get $data kinds] {
         if {[lindex $kind 0] eq "data"} {
             lappend lines {*}[data_section $data $name [lindex $kind 1]]
+        } elseif {[lindex $kind 0] eq "untimed"} {
+            lappend lines {*}[untimed_section $data $name [lindex $kind 1]]
         }
     }
     lappend lines {*}[skew_section $data]
@@ -1323,10 +1513,14 @@ proc zedet::sizing::cell_section {data} {
 }
 
 proc zedet::sizing::document {cells sources commit} {
+    variable example
     set lines [list ".. Generated by make sizing-doc (le/sizing_doc.tcl) from [join $sources {, }]" ""]
     lappend lines {*}[heading "Sizing and predicted delay" =]
     set first [lindex $cells 0]
     set corners [dict get $first corners]
+    set names [lmap data $cells {format "%s (%s)" [dict get $data cell] [dict get $data topology_file]}]
+    set listed [expr {[llength $names] > 1 ? "[join [lrange $names 0 end-1] {, }] and [lindex $names end]" : [lindex $names 0]}]
+    lappend lines {*}[para "This covers $listed."]
     lappend lines {*}[para "The sizer (le/size_cell.tcl, make sizes) sizes every path of a cell's\
         topology by logical effort at [dict get $first sizer corner], from the fits in views/fits. Here we\
         set the delays it predicts beside the clock-to-Q bench (make clkq) on the extracted layout,\
@@ -1353,37 +1547,32 @@ proc zedet::sizing::document {cells sources commit} {
     }] ""
     lappend lines {*}[para "The output edge of each stage follows from the CLK edge and the Q sense.\
         Every fitted gate inverts, so the clock pair alternates from CLK (a rising CLK makes CKN fall\
-        and CKP rise). The merge is entered at its select and passes the stored level, so it and the\
-        output pair follow Q instead:"]
-    set rows {}
-    dict for {name kind} [dict get $first kinds] {
-        if {[lindex $kind 0] ne "clock"} {
-            continue
-        }
-        set path [dict get $first paths $name]
-        foreach input {rise fall} {
-            foreach output {rise fall} {
-                lappend rows [list $input $output {*}[clock_edges $path $input $output]]
-            }
-        }
-        lappend lines {*}[table [list CLK Q {*}[stage_names $path]] $rows] ""
-        break
-    }
+        and CKP rise). The merge is entered at its select and passes the stored level, so the stages\
+        from the merge on follow Q instead. Where two inverters drive Q the merge moves with Q, and\
+        where one does (Topology B) it moves against Q. Each cell's clock-to-Q section lists the edges\
+        of its own stages."]
     lappend lines {*}[para "The wiring of a net is the sum of every capacitor on it in the extracted\
         netlist that signoff extract writes, coupling capacitors included, and it is added to the\
         stage as a fixed load. A coupling capacitor is thus taken as grounded. The wiring of nets\
         inside a stage (DB, SRB and SFB) is not counted, and part of the counted wiring is the gate\
         poly that the fitted pin capacitances already hold, so the figure is a little high."]
 
-    dict for {name kind} [dict get $first kinds] {
+    set chosen $first
+    foreach data $cells {
+        if {[dict get $data cell] eq [dict get $example cell]} {
+            set chosen $data
+        }
+    }
+    dict for {name kind} [dict get $chosen kinds] {
         if {[lindex $kind 0] eq "clock"} {
-            lappend lines {*}[example_section $first $name]
+            lappend lines {*}[example_section $chosen $name]
             break
         }
     }
     foreach data $cells {
         lappend lines {*}[cell_section $data]
     }
+    lappend lines {*}[kit_section $cells]
     while {[lindex $lines end] eq ""} {
         set lines [lrange $lines 0 end-1]
     }

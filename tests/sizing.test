@@ -297,6 +297,77 @@ test sizing-cell-missing-corner {a corner without results stops the whole cell, 
     zedet::sizing::cell_data $cell $topology_file $corners ss_125C_1v60
 } -returnCodes error -result "missing clock-to-Q results [file join $sizing_scratch two_corners $cell ff_n40C_1v95.tcl] (make clkq writes them)"
 
+# One output inverter, single edge and the kit cell
+
+# A results fixture of another cell with one exact text replaced, read from a tree of its own
+proc other_measured {name cell old new} {
+    set text [read_text [file join $::sizing_cases clkq $cell tt_027C_1v80.tcl]]
+    if {$old ne "" && [llength [regexp -all -inline -indices [string map {\\ \\\\ . \\. ( \\( ) \\) \{ \\\{ \} \\\} [ \\[ ] \\]} $old] $text]] != 1} {
+        error "test edit: \"$old\" is not in the $cell fixture exactly once"
+    }
+    set root [file join $::sizing_scratch $name]
+    write_text [file join $root $cell tt_027C_1v80.tcl] [string map [list $old $new] $text]
+    set zedet::sizing::results_root $root
+    zedet::sizing::read_measured $cell tt_027C_1v80
+}
+
+test sizing-measured-one-inverter {Topology B's four stages end in M to Q and add up to its clock-to-Q} -body {
+    set measured [other_measured one_inverter zedet_sc_hd__detff_c2mos_1 "" ""]
+    set case [dict get $measured clock rise rise]
+    list [dict get $case total] [dict get $case stages] [dict exists $measured hold 1]
+} -result {573.2 {70.1 175.7 126.3 201.1} 1}
+
+test sizing-measured-one-inverter-two-stages {Topology B's results with M to MN in place of M to Q fail} -body {
+    other_measured one_inverter_mn zedet_sc_hd__detff_c2mos_1 \
+        {stages rise rise {clk_ckn 70.1 ckn_ckp 175.7 select ckp select_m 126.3 m_q 201.1}} \
+        {stages rise rise {clk_ckn 70.1 ckn_ckp 175.7 select ckp select_m 126.3 m_mn 100.0 mn_q 101.1}}
+} -returnCodes error -match glob -result {*have no stages rise rise m_q}
+
+test sizing-measured-single {the single-edge reference has the rising edge alone and no hold} -body {
+    set measured [other_measured single zedet_sc_hd__dff_ms_1 "" ""]
+    list [dict get $measured edges] [dict keys [dict get $measured clock]] [dict keys [dict get $measured data]] \
+        [dict exists $measured hold] [lmap stage [dict get $measured clock rise rise stages] {format %.1f $stage}]
+} -result {rise rise rise 0 {66.7 75.6 55.3 87.8 97.5}}
+
+test sizing-measured-single-unmarked {single-edge results without their edges line fail} -body {
+    other_measured single_unmarked zedet_sc_hd__dff_ms_1 "dict set clkq edges rise\n" ""
+} -returnCodes error -match glob -result {*have no hold_falling}
+
+test sizing-measured-single-for-dual {results marked single-edge fail for a dual-edge cell} -body {
+    set text [read_text [file join $sizing_cases clkq $cell tt_027C_1v80.tcl]]
+    set root [file join $sizing_scratch dual_marked]
+    write_text [file join $root $cell tt_027C_1v80.tcl] "$text\ndict set clkq edges rise\n"
+    set zedet::sizing::results_root $root
+    zedet::sizing::read_measured $cell tt_027C_1v80
+} -returnCodes error -match glob -result {*are for clock edges rise, not rise and fall}
+
+test sizing-measured-kit {the kit's dfxtp_1 reads as a single-edge cell with five stages} -body {
+    set measured [other_measured kit sky130_fd_sc_hd__dfxtp_1 "" ""]
+    list [dict get $measured clock rise fall total] [llength [dict get $measured clock rise fall stages]]
+} -result {344.3 5}
+
+test sizing-kit-missing {the comparison with dfxtp_1 fails when its results are missing} -body {
+    set zedet::sizing::results_root [file join $sizing_scratch no_kit]
+    zedet::sizing::kit_section [list [dict create cell zedet_sc_hd__dff_ms_1 corners {tt_027C_1v80}]]
+} -returnCodes error -match glob -result {missing clock-to-Q results */no_kit/sky130_fd_sc_hd__dfxtp_1/tt_027C_1v80.tcl*}
+
+test sizing-kit-none {cells without a kit partner give no comparison} -body {
+    zedet::sizing::kit_section [list [dict create cell $cell corners {tt_027C_1v80}]]
+} -result {}
+
+test sizing-kind-untimed {Topology B's D path ends at SR, which the bench does not time} -body {
+    set file [file join $sizing_root cells topology detff_c2mos.tcl]
+    set paths [zedet::le::check_paths [zedet::cells::load_topology $file]]
+    list [zedet::sizing::bench_kind zedet_sc_hd__detff_c2mos_1 clk_to_q [dict get $paths clk_to_q]] \
+        [zedet::sizing::bench_kind zedet_sc_hd__detff_c2mos_1 d_to_sr [dict get $paths d_to_sr]]
+} -result {clock {untimed sr}}
+
+test sizing-kind-clock-unmatched {a clock path whose nodes miss the probes fails} -body {
+    set file [file join $sizing_root cells topology detff_c2mos.tcl]
+    set path [dict get [zedet::le::check_paths [zedet::cells::load_topology $file]] clk_to_q]
+    zedet::sizing::bench_kind zedet_sc_hd__detff_tg_1 clk_to_q $path
+} -returnCodes error -match glob -result {path clk_to_q of zedet_sc_hd__detff_tg_1 (CLK to q) matches no measurement*}
+
 # Worked example
 # Recomputed from the tt fits file and the sizes file with plain arithmetic. The kit inv_1 is
 # 0.65 + 1.00 um, and the mux's S pin gates pass_n and pass_p of its own sizes file.
