@@ -1608,6 +1608,8 @@ proc zedet::sizing::commit {} {
 }
 
 proc zedet::sizing::main {arguments} {
+    variable kit_pairs
+    variable results_root
     if {[llength $arguments] < 4} {
         puts stderr "usage: tclsh le/sizing_doc.tcl OUT SIZE_CORNER CORNERS CELL:TOPOLOGY ..."
         return 2
@@ -1623,6 +1625,10 @@ proc zedet::sizing::main {arguments} {
             set data [cell_data $cell $topology_file $corners $size_corner]
             lappend cells $data
             lappend sources {*}[sources $data]
+            if {[dict exists $kit_pairs $cell]} {
+                set kit [dict get $kit_pairs $cell]
+                lappend sources [file join $results_root $kit *.tcl]
+            }
         }
         set text [document $cells [lsort -unique $sources] [commit]]
         file mkdir [file dirname $out]
