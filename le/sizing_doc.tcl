@@ -596,13 +596,11 @@ proc zedet::sizing::sizing_section {data} {
             minimum_delay). Equal effort decides the clamps, and each stretch between them then takes\
             the sizes that minimise the sum of stage efforts, which sets each stage's effort towards\
             the next stage alone equal to the next stage's whole effort. This matters for the clock\
-            pair, whose nets carry as much wiring as gate load. Equal effort there left the second\
-            clock inverter at about a third of its least-delay size, and CKP trailed CKN by a whole\
-            loaded stage."]
+            pair, whose nets carry as much wiring as gate load.[expr {[dict get $data cell] eq "zedet_sc_hd__detff_tg_1" ? " In Topology A, equal effort there left the second clock inverter at about a third of its least-delay size, and CKP trailed CKN by a whole loaded stage." : ""}]"]
     }
     if {[llength $fixed_count] > 0} {
         lappend lines {*}[para "[join $fixed_count {, and }]. Every stage of a path is a gate that the\
-            logic needs (the two clock phases, the merge and a non-inverting output pair), so the sizer\
+            logic needs (the two clock phases, the merge and the stages that drive Q), so the sizer\
             keeps the listed count and uses log4 PE only as a check on it."]
     }
 
