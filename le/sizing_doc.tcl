@@ -1552,7 +1552,7 @@ proc zedet::sizing::document {cells sources commit} {
     lappend lines {*}[para "The wiring of a net is the sum of every capacitor on it in the extracted\
         netlist that signoff extract writes, coupling capacitors included, and it is added to the\
         stage as a fixed load. A coupling capacitor is thus taken as grounded. The wiring of nets\
-        inside a stage (DB, SRB and SFB) is not counted, and part of the counted wiring is the gate\
+        inside a stage (DB in the mux stages of Topology A and dff_ms_1, SRB and SFB in Topology B) is not counted, and part of the counted wiring is the gate\
         poly that the fitted pin capacitances already hold, so the figure is a little high."]
 
     set chosen $first
