@@ -58,6 +58,30 @@ with one row for each clock edge, because Liberty's ff group with clocked_on_als
 master-slave flop, which is not what we built. OpenSTA and Yosys read it, and signoff's logic
 check finds the transistors doing what the statetable says at every corner.
 
+Topology B (zedet_sc_hd__detff_c2mos_1) goes through the same deck. Its storage nets SR and SF
+hold the bit true, so the characteriser names the keepers' data nets SRB and SFB as the nets that
+hold it inverted, and sets SR and SF to the opposite rail as well. Its output inverter is at the
+template minimum, so at 0.03 pF Q had not settled within the 1.0 ns pace at tt_027C_1v80, and the
+cell brings longer paces (2.4, 1.8 and 1.4 ns at ss, tt and ff). Its D path is slow too, and the
+low pulse that takes a 0 at ss_125C_1v60 still failed at the end of the 1278 ps pulse bracket, so
+it searches a bracket twice as wide. Those longer runs cost time: in the CI run below its three
+corners took 160 to 216 s of ngspice each, over the 2 core-minutes that a cell and corner may take,
+and the row zedet:budget:char_c2mos in signoff/pending holds the figures.
+
+The single-edge reference zedet_sc_hd__dff_ms_1 is characterised the way the kit's dfxtp_1 is
+below: only the rising edge, setup_rising and hold_rising, and an ff group with Q = IQ, which the
+Verilog writer turns into ``always @(posedge CLK)``. Its master net SM and the slave's inverted
+net SSB are the storage nets. It has no pulse width, because our pulse search follows the
+dual-edge capture rule. The table in "Single-edge reference beside dfxtp_1" below sets it beside
+dfxtp_1, both run through the same deck at the study corners.
+
+Leakage is read in every state of CLK, D and the stored bit at the end of a 1 ns transient, with
+the closed latch held by ``.ic`` on its storage nets through the initial operating point. An
+operating point with ``.nodeset`` was used before, but at ff_n40C_1v95 it often did not converge
+from the nodesets, and ngspice's gmin stepping then dropped them and could settle the latch in
+the other state. That happened to dff_ms_1 (Q at 0 V for a stored 1) and to Topology B, and
+Topology A's ff log showed the same fallback in 3 of its 8 states without a wrong state.
+
 Setup and hold are the data-to-clock offsets at which clock-to-Q grows 10% over its settled value.
 Each of the 36 searches of a cell and corner is seeded from its neighbour on the grid, with a
 64 ps bracket and six halvings (1 ps). When the seed does not bracket the answer the bracket is
@@ -97,7 +121,7 @@ the two.
 Checks on the figures
 ---------------------
 
-signoff's logic, liberty and arcs checks pass for all three cells at all three corners. arcs holds
+signoff's logic, liberty and arcs checks pass for all five cells at all three corners. arcs holds
 every delay and slew table to ngspice within 5% or 2 ps at a grid point and at sharp bends, and
 checks that the cell works at each setup and hold and fails 30% short of it. It compares pin
 capacitance and energy only within a factor of 1.35, and pulse width not at all, so each of those
@@ -181,8 +205,20 @@ the stored bit. That pattern holds a run of seven equal bits, a run of six, and 
 stretches, so both clock edges take a new 0, a new 1 and a kept bit many times. D moves halfway
 between edges. CLK and D reach the cell through the kit's sky130_fd_sc_hd__inv_1 as
 ``signoff extract`` writes it, and Q carries 10 fF. signoff runs the bench once per corner as a
-command (``tclsh char/main.tcl capture zedet_sc_hd__detff_tg_1``) in one ngspice process, on the
-netlist and models it hands over, and a failed run exits non-zero.
+command (``tclsh char/main.tcl capture zedet_sc_hd__detff_tg_1 zedet_sc_hd__detff_c2mos_1``),
+one ngspice process per DETFF side by side, and a failed run exits non-zero. signoff hands over
+the netlist of the bench's own cell only, so the other cells' netlists are read from
+build/extracted, where ``signoff extract`` writes the same files, and the bench refuses one that
+is older than its layout. Each cell prints its own line and the three figures are the sums, so the
+rows hold every DETFF.
+
+The single-edge reference has its own bench, capture_single, and three rows of ours in
+signoff/cells.toml (capture_single_rising, _falling and _glitch, at most 0). It takes one PRBS7 bit
+per 5 ns period at the rising edge (128 rising edges, 254 judged edges in all), and D moves to
+the next bit between the rising and the falling edge. At each falling edge Q must still hold the
+bit taken at the rise, so a cell that also took the falling edge fails there. Run on Topology A
+as if it were single-edge, at tt_027C_1v80 on the tree of commit a05a5a5, the bench counted 64
+rising and 63 falling errors.
 
 Every edge is judged on the sampled Q by the same rule as the pulse widths (char/capture.tcl). An
 edge that takes a new bit must find Q still at the old bit's rail and bring it within 10% of the
@@ -193,21 +229,21 @@ is a glitch (capture.glitch_errors). Note that a Q which moves early fails the e
 well as its own. The run is void, and fails, when CLK at the cell does not show exactly the
 expected edges or D is not at the pattern's bit at an edge.
 
-====================  ============  ============  ============
-figure                ss_125C_1v60  tt_027C_1v80  ff_n40C_1v95
-====================  ============  ============  ============
-rising_errors         0             0             0
-falling_errors        0             0             0
-glitch_errors         0             0             0
-ngspice time, s       26.1          22.5          23.3
-bench time, s         32.6          28.4          30.3
-====================  ============  ============  ============
+The CI run of commit a31eb89 (``make test`` on a clean clone, 8 cores) gave these figures, each
+cell's line from the bench's log at each corner. Every figure of both benches was 0 at every corner.
 
-These are ``signoff sim signoff/cells.toml capture --corner CORNER`` runs, one after the other on
-8 cores beside other jobs, on the tree of commit a2239ce. At commit ed21a4b the same runs gave 0
-errors of each kind at every corner again, in 32 to 35 s each. In a whole ``signoff run`` the three corners run side by side and each
-took 38 to 39 s (ngspice 32 to 33 s), and the spec check 43 s. Reading the 66,000 samples took 200 s until the waveform reader built
-its columns with lappend, and now takes under a second.
+=============================  ============  ============  ============
+ngspice time of the bench, s   ss_125C_1v60  tt_027C_1v80  ff_n40C_1v95
+=============================  ============  ============  ============
+zedet_sc_hd__detff_tg_1        40.5          36.4          37.3
+zedet_sc_hd__detff_c2mos_1     44.3          43.0          44.8
+zedet_sc_hd__dff_ms_1          60.1          52.5          57.3
+=============================  ============  ============  ============
+
+Before Topology B joined the bench, ``signoff sim signoff/cells.toml capture --corner CORNER``
+on the tree of commit a2239ce took 28 to 33 s a corner for Topology A alone, and reading the
+66,000 samples of a run took 200 s until the waveform reader built its columns with lappend, and
+now takes under a second.
 
 Margins at the block's period
 -----------------------------
@@ -241,13 +277,22 @@ which would pass just as well if tt failed too. So the [[fault]] entry is the co
 corner and prints "capture misses at ss_125C_1v60 alone" only when ss fails and both other corners
 capture. On a clean copy every corner captures and the command passes.
 
-=============  ==============  ==============  =============  ========
-corner         rising_errors   falling_errors  glitch_errors  outcome
-=============  ==============  ==============  =============  ========
-ss_125C_1v60   26              22              16             misses
-tt_027C_1v80   0               0               0              captures
-ff_n40C_1v95   0               0               0              captures
-=============  ==============  ==============  =============  ========
+==========================  =============  ==============  ==============  =============  ========
+cell                        corner         rising_errors   falling_errors  glitch_errors  outcome
+==========================  =============  ==============  ==============  =============  ========
+zedet_sc_hd__detff_tg_1     ss_125C_1v60   26              22              16             misses
+zedet_sc_hd__detff_tg_1     tt_027C_1v80   0               0               0              captures
+zedet_sc_hd__detff_tg_1     ff_n40C_1v95   0               0               0              captures
+zedet_sc_hd__detff_c2mos_1  ss_125C_1v60   36              27              32             misses
+zedet_sc_hd__detff_c2mos_1  tt_027C_1v80   0               0               0              captures
+zedet_sc_hd__detff_c2mos_1  ff_n40C_1v95   0               0               0              captures
+==========================  =============  ==============  ==============  =============  ========
+
+The command judges each cell of the bench on its own line and prints the verdict only when every
+DETFF misses at ss_125C_1v60 alone, so a half-period that also failed Topology B at tt would no
+longer be caught. These outcomes are from the fault's replay in the CI run of commit a31eb89.
+Topology B at 0.8 ns was also run alone at tt_027C_1v80 outside signoff, on the netlist of that
+tree, and captured every edge.
 
 We also ran the bench's own procedures outside signoff at other half-periods, on the header and
 netlist of the last signoff run before commit dc2454b. At ss_125C_1v60 it misses at 0.9 ns (3, 9 and 6 errors) and
@@ -256,11 +301,13 @@ captures from 0.95 ns up, and at tt_027C_1v80 it captures at every half-period t
 That sweep is not part of CI. It did find that ngspice can end a femtosecond short of its stop
 time, which the bench now allows for (tests/capture_bench.test, capture-run-end-rounded).
 
-The outcomes in the table come from the command in a patched copy of the tree at commit a2239ce,
-and the CI run of commit 9e12194 found the fault caught again. In ``signoff run`` the fault took
+For Topology A alone the same outcomes came from the command in a patched copy of the tree at
+commit a2239ce, and the CI run of commit 9e12194 found the fault caught again. In ``signoff run`` the fault took
 55 s on the patched copy and 113 s on the clean one, most of the 168 s of the faults check.
 
-Figures of Topology A and the leaf gates
-----------------------------------------
+Figures of the flip-flops and the leaf gates
+--------------------------------------------
 
 .. include:: characterisation_figures.rst
+
+.. include:: single_edge_figures.rst

@@ -129,6 +129,34 @@ The keeper stacks (fbr_c over fbr_d, fbf_c over fbf_d) have an internal node wit
 their gates sit side by side over unbroken diffusion. The data gate's contact is offset 0.06 um
 away from the clocked gate, which lets the pair sit at a 0.42 um pitch.
 
+zedet_sc_hd__detff_c2mos_1 (Topology B) uses the same clock and input inverters. Every
+clocked inverter is a two-gate stack drawn by ``clocked`` in cells/chain.tcl, with the data gate
+next to the rail and the clocked gate next to the output, so the latch input stacks, the merge
+and the keepers (kr, kf) share rail contacts. The chains are shown as drawn, with the latch input
+stacks (lr, lf) folded in two::
+
+    [CKP] clk2 [rail] clk1 [CKN]
+    [rail] in [DB]
+    [SRB] ir [rail] kr_d kr_c [SR] lr_c lr_d [rail] lr_d lr_c [SR]
+    [rail] mr_d mr_c [M] mf_c mf_d [rail]
+    [SF] lf_c lf_d [rail] lf_d lf_c [SF] kf_c kf_d [rail] if [SFB]
+    [rail] out [Q]
+
+Where two data gates face each other across a rail slot they share one poly contact, because two
+contacts there failed signoff's npc.1 rule on the first drawing. Stacks with CKP on the n gate
+cannot take a split column at these widths and are staggered, which puts the clocks on the outer
+met1 lines and leaves the middle lines for DB, SR, SF and M. A folded stack draws each finger pair
+as its own stack, so the schematic writer gives each pair its own internal net.
+
+zedet_sc_hd__dff_ms_1 is Topology A's latch R twice, the master open while CLK is low and the
+slave while it is high, and one output inverter from SSB (one finger per device)::
+
+    [CKP] clk2 [rail] clk1 [CKN]
+    [rail] in [DB] tgm [SM] fbm_c fbm_d [rail] im [SMB] tgs [SS] fbs_c fbs_d [rail] is [SSB]
+    [rail] out [Q]
+
+SM and SS share a met1 line, as do SMB and SSB, and SM, SS and SSB are labelled at the top level.
+
 Routing
 -------
 
@@ -201,6 +229,9 @@ single-finger limit as well as a contact that does not clear its diffusion.
 
 Cell width
 ----------
+
+At the sized widths Topology A is 28 sites, Topology B 36 and the single-edge reference 22, against
+sky130_fd_sc_hd__dfxtp_1's 16. The figures for Topology A at other widths follow.
 
 .. list-table::
    :header-rows: 1

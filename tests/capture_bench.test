@@ -312,6 +312,12 @@ test capture-run-data-wrong {D not at the pattern's bit at an edge voids the run
 
 # Single-edge cells and several cells in one run
 
+set saved_env [array get ::env SIGNOFF_*]
+proc restore_env {} {
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+    array set ::env $::saved_env
+}
+
 # Rising bits 1 0 0 1 as D levels and expected bits at every edge
 set single_levels {1 0 0 0 0 1 1 1}
 set single_expected {1 1 0 0 0 0 1 1}
@@ -372,10 +378,12 @@ test capture-netlists-missing {a second cell with no extracted netlist is an err
     zedet::capture::netlists {own_cell other_cell}
 } -cleanup {
     cd $saved
+    restore_env
 } -returnCodes error -result {capture: no extracted netlist of other_cell at build/extracted/other_cell.spice}
 
 test capture-netlists-stale {a second cell's netlist older than its layout is an error} -setup {
     set saved [pwd]
+    set ::env(SIGNOFF_NETLIST) [file join $work own.spice]
     cd $work
     file mkdir build/extracted build/gds
     close [open build/extracted/other_cell.spice w]
@@ -385,10 +393,12 @@ test capture-netlists-stale {a second cell's netlist older than its layout is an
     zedet::capture::netlists {own_cell other_cell}
 } -cleanup {
     cd $saved
+    restore_env
 } -returnCodes error -result {capture: build/extracted/other_cell.spice is older than build/gds/other_cell.gds; run signoff extract}
 
 test capture-netlists-fresh {a netlist newer than its layout is read from build/extracted} -setup {
     set saved [pwd]
+    set ::env(SIGNOFF_NETLIST) [file join $work own.spice]
     cd $work
     file mtime build/extracted/other_cell.spice [expr {[clock seconds] + 10}]
 } -body {
@@ -396,6 +406,7 @@ test capture-netlists-fresh {a netlist newer than its layout is read from build/
     list [file tail [dict get $paths own_cell]] [file tail [dict get $paths other_cell]]
 } -cleanup {
     cd $saved
+    restore_env
 } -result {own.spice other_cell.spice}
 
 test capture-main-repeated {a cell named twice is an error} -setup {
@@ -404,6 +415,8 @@ test capture-main-repeated {a cell named twice is an error} -setup {
     }
 } -body {
     zedet::capture::main {cell_a cell_a}
+} -cleanup {
+    restore_env
 } -returnCodes error -result {capture: the cells "cell_a cell_a" are not a list of distinct names}
 
 cleanupTests

@@ -16,7 +16,7 @@ packages, ngspice decks are written by Tcl, and the tests are tcltest. Make driv
 | `make` | builds every view into build/: GDS and LEF from the Magic scripts, schematics from topology and sizes, the fits at all three corners, and Liberty and Verilog from the characterisation results |
 | `make test` | builds what `make` builds, then runs the tcltest suites, the h = 5 fit check, the second simulation of the tt Liberty (`make second-check`), `signoff run signoff/cells.toml` and `signoff run signoff/kit_reference.toml` |
 | `make sizes` | sizes each cell by logical effort from its topology paths and views/fits at ss_125C_1v60 into build/sizes (`make views` copies them to views/sizes, which the layouts are drawn from) |
-| `make clkq` | runs the clock-to-Q bench on the extracted DETFF at all three corners, one ngspice process per corner |
+| `make clkq` | runs the clock-to-Q bench on every sized flip-flop and on the kit's dfxtp_1 at all three corners, one ngspice process per cell and corner |
 | `make lib` | writes build/lib/zedet_sc_hd__CORNER.lib for each study corner from the results in build/char/results/CELL/CORNER.tcl |
 | `make verilog` | writes build/verilog/CELL.v for each cell from the tt_027C_1v80 Liberty |
 | `make second` | runs our second simulation of the Liberty figures that signoff compares only loosely (setup, hold, pulse width, pin capacitance, internal energy) on the extracted DETFF at tt_027C_1v80, one ngspice process per deck, into build/second/tt_027C_1v80.tcl |
@@ -27,7 +27,7 @@ packages, ngspice decks are written by Tcl, and the tests are tcltest. Make driv
 | `make characterise-dfxtp` | characterises the kit's dfxtp_1 at the three study corners beside zedet_sc_hd__dff_ms_1 and writes the table of both into doc/single_edge_figures.rst |
 | `make characterise-kit` | characterises the kit's inv_1 and dfxtp_1 at ss_100C_1v60, tt_025C_1v80 and ff_n40C_1v95 on the kit's grids, and `make kit-lib` writes build/lib/kit_reference/zedet_kit_reference__CORNER.lib from them |
 | `make kit-reference-report` | runs signoff's reference check on that Liberty with every corner kept and writes the medians into doc/kit_reference_figures.rst |
-| `make margins` | prints the setup and hold margins of the DETFF at each corner at the block's 5 ns period from views/lib, and names the worst corner |
+| `make margins` | prints the setup and hold margins of Topology A at each corner at the block's 5 ns period from views/lib, and names the worst corner |
 | `make sizing-doc` | writes doc/sizing.rst, the sizer's paths and predicted delays beside `make clkq` on the extracted cell, remaking the sizes and the clock-to-Q results first where they are stale |
 
 On a fresh clone `make test` alone is enough, and it prints the wall time of each part. `make
