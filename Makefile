@@ -9,9 +9,10 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 
 # cell -> topology file
-CELLS := zedet_sc_hd__detff_tg_1 zedet_sc_hd__detff_c2mos_1 zedet_sc_hd__dff_ms_1 zedet_sc_hd__clkinv_1 zedet_sc_hd__tgmux2i_1
+CELLS := zedet_sc_hd__detff_tg_1 zedet_sc_hd__detff_c2mos_1 zedet_sc_hd__detff_aoi_1 zedet_sc_hd__dff_ms_1 zedet_sc_hd__clkinv_1 zedet_sc_hd__tgmux2i_1
 topology_zedet_sc_hd__detff_tg_1 := detff_tg
 topology_zedet_sc_hd__detff_c2mos_1 := detff_c2mos
+topology_zedet_sc_hd__detff_aoi_1 := detff_aoi
 topology_zedet_sc_hd__clkinv_1 := clkinv
 topology_zedet_sc_hd__tgmux2i_1 := tgmux2i
 topology_zedet_sc_hd__dff_ms_1 := dff_ms

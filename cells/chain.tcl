@@ -176,3 +176,86 @@ proc clocked {prefix data_key clock_key data n_clock p_clock out from single dat
     }
     return [list $data_columns $clock_columns]
 }
+
+# Slot with one net in the n row and another in the p row. Each row takes the
+# wall taps of its own net on its own side of the cell.
+proc split_slot {n p} {
+    if {$n eq $p} {
+        return [slot $n 0]
+    }
+    set name s[incr ::serial]
+    set middle [expr {[hd::get height] / 2.0}]
+    set taps {}
+    foreach net [list $n $p] side {low high} {
+        if {![dict exists $::wall_taps $net]} continue
+        foreach y [dict get $::wall_taps $net] {
+            if {($side eq "low") == ($y < $middle)} {
+                lappend taps $y
+            }
+        }
+    }
+    if {$n eq "VGND" && $p eq "VPWR"} {
+        hd::col_slot $name VGND VPWR
+        set ::last [list $name rail]
+    } else {
+        hd::col_slot $name $n $p -taps $taps
+        set ::last [list $name $n/$p]
+    }
+    return $name
+}
+
+# One finger of a device pair: {name net width} or empty
+proc device {name net key type} {
+    lassign [hd::fingers $type [width $key] $name] count finger
+    if {$count != 1} {
+        error "hd: device $name ($key [width $key] um) is past the [hd::get ${type}_max] um single-finger\
+            limit; the NAND2 is drawn in one finger"
+    }
+    return [list $name $net $finger]
+}
+
+# NAND2 from the rail to its output wall out. The n stack runs rail, b, x, a,
+# out. The p device of b sits after the wall, alone in its column, so that the
+# output is one wall and the stack's inner node needs no line.
+# Returns the columns of gate a and of the two b gates.
+proc nand2 {prefix key a b out x options_a options_b} {
+    start rail 1
+    set b_n ${prefix}_nb.[incr ::serial]
+    hd::col_gate $b_n [device ${prefix}_nb $b ${key}_n nfet] "" {*}$options_b
+    split_slot $x VPWR
+    set a_gate ${prefix}_a.[incr ::serial]
+    hd::col_gate $a_gate [device ${prefix}_na $a ${key}_n nfet] [device ${prefix}_pa $a ${key}_p pfet] {*}$options_a
+    slot $out 0
+    set b_p ${prefix}_pb.[incr ::serial]
+    hd::col_gate $b_p "" [device ${prefix}_pb $b ${key}_p pfet] {*}$options_b
+    slot rail 1
+    return [list $a_gate $b_n $b_p]
+}
+
+# Half of an AOI22: two fingers of the n stack data-select-select-data, with
+# the parallel p pair in the same columns. n_nets and p_nets name the five
+# slots of each row. The select fingers share one poly contact across the
+# middle slot. Returns the columns of the two data gates and the select.
+proc aoi_half {prefix key data select n_nets p_nets data_options select_options} {
+    foreach row {n p} type {nfet pfet} {
+        lassign [hd::fingers $type [width ${key}_$row] ${prefix}_$row] count finger
+        if {$count != 2} {
+            error "hd: AOI22 devices ${key}_$row fold into $count fingers; this floorplan draws two"
+        }
+        set fingers($row) $finger
+    }
+    set columns {}
+    set order [list d 1 s 1 s 2 d 2]
+    for {set i 0} {$i < 5} {incr i} {
+        split_slot [lindex $n_nets $i] [lindex $p_nets $i]
+        if {$i == 4} break
+        lassign [lrange $order [expr {2 * $i}] [expr {2 * $i + 1}]] part finger
+        set net [expr {$part eq "d" ? $data : $select}]
+        set name ${prefix}_$part.[incr ::serial]
+        set options [expr {$part eq "d" ? $data_options : [concat $select_options [list -bridge ${prefix}_s]]}]
+        hd::col_gate $name [list ${prefix}_n${part}_f$finger $net $fingers(n)] \
+            [list ${prefix}_p${part}_f$finger $net $fingers(p)] {*}$options
+        lappend columns $name
+    }
+    return [list [lindex $columns 0] [lindex $columns 3] [lindex $columns 1]]
+}

@@ -45,7 +45,7 @@ $(CLKQ_CORNERS:%=build/clkq/\%/%.tcl) &: build/extracted/%.spice build/extracted
 sizing-doc: $(CLKQ_CORNERS:%=build/clkq/sky130_fd_sc_hd__dfxtp_1/%.tcl)
 
 # Characterisation for the Liberty writer, one ngspice process per cell and corner, all in parallel
-CHAR_CELLS ?= zedet_sc_hd__detff_tg_1 zedet_sc_hd__detff_c2mos_1 zedet_sc_hd__dff_ms_1
+CHAR_CELLS ?= zedet_sc_hd__detff_tg_1 zedet_sc_hd__detff_c2mos_1 zedet_sc_hd__detff_aoi_1 zedet_sc_hd__dff_ms_1
 CHAR_CORNERS := ss_125C_1v60 tt_027C_1v80 ff_n40C_1v95
 CHAR_RESULTS := $(foreach cell,$(CHAR_CELLS),$(CHAR_CORNERS:%=build/char/results/$(cell)/%.tcl))
 

@@ -7,7 +7,7 @@ size-examples:
 
 # Cells sized from their topology paths, at the worst study corner from the committed fits. The
 # leaf gates keep their hand-written unit sizes and are not listed here.
-SIZED_CELLS := zedet_sc_hd__detff_tg_1 zedet_sc_hd__detff_c2mos_1 zedet_sc_hd__dff_ms_1
+SIZED_CELLS := zedet_sc_hd__detff_tg_1 zedet_sc_hd__detff_c2mos_1 zedet_sc_hd__detff_aoi_1 zedet_sc_hd__dff_ms_1
 SIZE_CORNER := ss_125C_1v60
 SIZES := $(SIZED_CELLS:%=build/sizes/%.tcl)
 LEAF_SIZES := $(filter-out $(SIZED_CELLS:%=views/sizes/%.tcl),$(wildcard views/sizes/*.tcl))
