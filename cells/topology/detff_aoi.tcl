@@ -64,7 +64,10 @@ dict set topology devices {
 # and stays at the minimum. SELR also gates the other NAND2's feedback devices.
 # The Q fall at the rising edge waits for SELF to fall as well, one clock inverter and one NAND2
 # later than the path below, because the selects overlap.
-# The wire loads are Topology A's on its like nodes until the first drawing is extracted.
+# The wire loads are each node's wiring, read off the extraction of the first drawing (signoff
+# extract of the layout of commit 0f0eb43, parasitics c). CKN and CKP swing in opposite
+# directions, and so do SELR and SELF, so their mutual coupling (1.07 and 0.63 fF) is counted
+# twice on CKN and SELR.
 # pin_wire is Topology A's share until this cell's pin capacitance is measured.
 dict set topology paths {
     clk_to_q {
@@ -77,13 +80,13 @@ dict set topology paths {
             {from CLK to CKN gate sky130_fd_sc_hd__inv_1 pin A branch 1
                 sets {clk1_n X0 clk1_p X1}
                 fixed {{gate clk2_n} {gate clk2_p} {pass tg_n} {pass tg_p} {gate keep_n} {gate keep_p}
-                    {wire 6.8}}}
+                    {wire 5.9}}}
             {from CKN to SELR gate sky130_fd_sc_hd__nand2_1 pin A branch 1
                 sets {sel_n X3 sel_p X0}
-                fixed {{gate sel_n} {gate sel_p} {wire 1.7}}}
+                fixed {{gate sel_n} {gate sel_p} {wire 2.9}}}
             {from SELR to Y gate sky130_fd_sc_hd__a22oi_1 pin A1 branch 1
                 sets {aoi_n X6 aoi_p X2}
-                fixed {{wire 1.1}}}
+                fixed {{wire 2.7}}}
             {from Y to Q gate sky130_fd_sc_hd__inv_1 pin A branch 1
                 sets {out_n X0 out_p X1}
                 fixed {{wire 0.4}}}

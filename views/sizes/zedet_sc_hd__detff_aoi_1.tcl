@@ -8,6 +8,6 @@ dict set sizes width {
     keep_n  0.36  keep_p  0.42
     fwd_n   0.36  fwd_p   0.42
     sel_n   0.36  sel_p   0.555
-    aoi_n   0.825  aoi_p   1.27
-    out_n   1.17  out_p   1.805
+    aoi_n   0.96  aoi_p   1.48
+    out_n   1.265  out_p   1.945
 }
