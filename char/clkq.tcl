@@ -28,7 +28,9 @@ namespace eval ::zedet::clkq {
     # the new level of M well: the pfet for a rising M, the nfet for a falling one.
     # A cell with no merge_n drives Q from M through one inverter, so M moves
     # against Q. The store nets hold the bit inverted, as SRB and SFB do in
-    # Topology B. A cell may bring its own hold bracket: Topology B's D path is
+    # Topology B. A merge selected by its own net rather than a clock (Topology
+    # C's AOI22) names in select_net the net that turns on at each edge, and is
+    # timed from it. A cell may bring its own hold bracket: Topology B's D path is
     # slower than its clock path, and at ss_125C_1v60 a stored 0 still held with
     # D returning 232 ps ahead of the edge, below the bench's bracket. At
     # -1024 ps the return fell before the search window opens, so it starts at
@@ -39,6 +41,12 @@ namespace eval ::zedet::clkq {
             clock_n ckn clock_p ckp merge m merge_n mn data_n db
             store {rise sr fall sf}
             select {rise {rise clock_n fall clock_p} fall {rise clock_p fall clock_n}}
+        } \
+        zedet_sc_hd__detff_aoi_1 {
+            clock_n ckn clock_p ckp merge y data_n db
+            store {rise sr fall sf}
+            select_net {rise selr fall self}
+            select {rise {rise select_net fall select_net} fall {rise select_net fall select_net}}
         } \
         zedet_sc_hd__detff_c2mos_1 {
             clock_n ckn clock_p ckp merge m data_n db
@@ -128,10 +136,16 @@ proc ::zedet::clkq::opposite {edge} {
 
 # Nets timed at a clock event, from CLK to Q
 proc ::zedet::clkq::clock_names {cell} {
-    if {[dict exists [probes_of $cell] merge_n]} {
-        return {clk ckn ckp m mn q}
+    set probe [probes_of $cell]
+    set names {clk ckn ckp}
+    if {[dict exists $probe select_net]} {
+        lappend names sel
     }
-    return {clk ckn ckp m q}
+    lappend names m
+    if {[dict exists $probe merge_n]} {
+        lappend names mn
+    }
+    lappend names q
 }
 
 # Edge of M when Q moves with sense
@@ -169,8 +183,11 @@ proc ::zedet::clkq::check_probes {cell} {
         }
         foreach sense {rise fall} {
             if {![dict exists $probe select $edge $sense]
-                    || [dict get $probe select $edge $sense] ni {clock_n clock_p}} {
+                    || [dict get $probe select $edge $sense] ni {clock_n clock_p select_net}} {
                 error "clock-to-Q probes of $cell have no select for the $edge edge with Q $sense"
+            }
+            if {[dict get $probe select $edge $sense] eq "select_net" && ![dict exists $probe select_net $edge]} {
+                error "clock-to-Q probes of $cell have no select_net for the $edge edge"
             }
         }
     }
@@ -184,8 +201,11 @@ proc ::zedet::clkq::check_nets {cell} {
     subckt_ports $path $cell
     set nets [netlist_nets $path]
     set probe [probes_of $cell]
-    set wanted [list {*}[dict values [dict remove $probe store select hold_bracket_ps edges]] \
+    set wanted [list {*}[dict values [dict remove $probe store select select_net hold_bracket_ps edges]] \
         {*}[dict values [dict get $probe store]]]
+    if {[dict exists $probe select_net]} {
+        lappend wanted {*}[dict values [dict get $probe select_net]]
+    }
     foreach net $wanted {
         if {![dict exists $nets $net]} {
             error "netlist $path has no net $net, which the clock-to-Q bench probes"
@@ -307,6 +327,11 @@ proc ::zedet::clkq::save_line {cell} {
     foreach net [lmap edge [edges_of $cell] {dict get $probe store $edge}] {
         lappend vectors [node $net]
     }
+    if {[dict exists $probe select_net]} {
+        foreach edge [edges_of $cell] {
+            lappend vectors [node [dict get $probe select_net $edge]]
+        }
+    }
     return "save [join $vectors { }]"
 }
 
@@ -342,8 +367,11 @@ proc ::zedet::clkq::main_control {corner_name cell} {
         set crossings [list \
             clk v(clk) $edge \
             ckn [node [dict get $probe clock_n]] [opposite $edge] \
-            ckp [node [dict get $probe clock_p]] $edge \
-            m [node [dict get $probe merge]] [merge_sense $cell $sense]]
+            ckp [node [dict get $probe clock_p]] $edge]
+        if {[dict exists $probe select_net]} {
+            lappend crossings sel [node [dict get $probe select_net $edge]] rise
+        }
+        lappend crossings m [node [dict get $probe merge]] [merge_sense $cell $sense]
         if {[dict exists $probe merge_n]} {
             lappend crossings mn [node [dict get $probe merge_n]] [opposite $sense]
         }
@@ -594,8 +622,8 @@ proc ::zedet::clkq::clock_stages {record edge sense select vdd} {
         error "Q reached only [format %.3f [dict get $record after]] V after the $edge clock edge,\
             not the new bit's rail"
     }
-    if {$select ni {ckn ckp}} {
-        error "select net $select is neither ckn nor ckp"
+    if {$select ni {ckn ckp sel}} {
+        error "select net $select is neither ckn, ckp nor sel"
     }
     set delay [expr {[dict get $times q] - [dict get $times clk]}]
     if {$delay <= 0} {
@@ -607,6 +635,9 @@ proc ::zedet::clkq::clock_stages {record edge sense select vdd} {
         ckn_ckp [ps [expr {[dict get $times ckp] - [dict get $times ckn]}]] \
         select $select \
         select_m [ps [expr {[dict get $times m] - [dict get $times $select]}]]]
+    if {$select eq "sel"} {
+        dict set stages clk_sel [ps [expr {[dict get $times sel] - [dict get $times clk]}]]
+    }
     if {![dict exists $times mn]} {
         return [dict set stages m_q [ps [expr {[dict get $times q] - [dict get $times m]}]]]
     }
@@ -765,7 +796,7 @@ proc ::zedet::clkq::results {parsed corner_name cell} {
     foreach event $clock_events {
         lassign $event index edge sense
         set record [dict get $parsed clock $edge $sense]
-        set select [dict get {clock_n ckn clock_p ckp} [dict get $probe select $edge $sense]]
+        set select [dict get {clock_n ckn clock_p ckp select_net sel} [dict get $probe select $edge $sense]]
         if {[catch {clock_stages $record $edge $sense $select $vdd} stages]} {
             error "$corner_name $cell: $stages"
         }

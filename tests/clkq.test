@@ -695,5 +695,59 @@ test clkq-single-log-empty {a missing single-edge log fails} -body {
     single_case [file join $work nowhere single ngspice.log]
 } -returnCodes error -match glob -result {*no log */nowhere/single/ngspice.log}
 
+# Merge selected by its own net (Topology C)
+
+set aoi zedet_sc_hd__detff_aoi_1
+
+proc select_record {times before after} {
+    set record [dict create before $before after $after]
+    foreach name {clk ckn ckp sel m q} value $times {
+        dict set record times $name $value
+    }
+    return $record
+}
+
+test clkq-select-net-names {a cell with select nets times them between CKP and the merge} -body {
+    list [zedet::clkq::clock_names $aoi] [zedet::clkq::clock_names $cell]
+} -result {{clk ckn ckp sel m q} {clk ckn ckp m mn q}}
+
+test clkq-select-net-stages {the merge runs from the select net's crossing, and CLK to it is its own stage} -body {
+    set stages [zedet::clkq::clock_stages [select_record {1e-9 1.1e-9 1.3e-9 1.25e-9 1.4e-9 1.5e-9} 0 1.8] \
+        rise rise sel 1.8]
+    list [dict get $stages clk_q] [dict get $stages clk_sel] [dict get $stages select_m] [dict get $stages m_q]
+} -result {500.0 250.0 150.0 100.0}
+
+test clkq-select-net-later-than-ckp {a select net that crosses after CKP still times the merge from itself} -body {
+    set stages [zedet::clkq::clock_stages [select_record {1e-9 1.1e-9 1.2e-9 1.35e-9 1.4e-9 1.5e-9} 1.8 0] \
+        fall fall sel 1.8]
+    list [dict get $stages clk_sel] [dict get $stages select_m]
+} -result {350.0 50.0}
+
+test clkq-select-net-missing-edge {a select_net entry with no net for the falling edge fails} -setup {
+    set saved_probes $zedet::clkq::probes
+    dict set zedet::clkq::probes $aoi select_net {rise selr}
+} -body {
+    zedet::clkq::check_probes $aoi
+} -cleanup {
+    set zedet::clkq::probes $saved_probes
+} -returnCodes error -result {clock-to-Q probes of zedet_sc_hd__detff_aoi_1 have no select_net for the fall edge}
+
+test clkq-select-net-garbled {a select naming no known net kind fails} -setup {
+    set saved_probes $zedet::clkq::probes
+    dict set zedet::clkq::probes $aoi select rise fall selr
+} -body {
+    zedet::clkq::check_probes $aoi
+} -cleanup {
+    set zedet::clkq::probes $saved_probes
+} -returnCodes error -result {clock-to-Q probes of zedet_sc_hd__detff_aoi_1 have no select for the rise edge with Q fall}
+
+test clkq-select-net-unknown-stage {a stage timed from an unknown net fails} -body {
+    zedet::clkq::clock_stages [select_record {1e-9 1.1e-9 1.3e-9 1.25e-9 1.4e-9 1.5e-9} 0 1.8] rise rise m 1.8
+} -returnCodes error -result {select net m is neither ckn, ckp nor sel}
+
+test clkq-select-net-save {the select nets are saved with the storage nets} -body {
+    zedet::clkq::save_line $aoi
+} -match glob -result {save v(clk) v(d) v(q) * v(xdut.sr) v(xdut.sf) v(xdut.selr) v(xdut.self)}
+
 
 cleanupTests
