@@ -6,12 +6,12 @@ GATES ?= $(CHAR_GATES)
 CHAR_NETLISTS := $(sort $(patsubst %,build/extracted/%.spice,sky130_fd_sc_hd__inv_1 $(GATES)))
 CHAR := tclsh char/main.tcl
 
-.PHONY: fits ff check-fits fits-doc clkq characterise characterise-leaf char-doc
+.PHONY: fits ff check-fits fits-doc clkq characterise characterise-leaf char-doc select-overlap
 
 # Simulation runs depend on the deck writers only, so a change to a writer of
 # reports, Liberty or another bench leaves them current.
 CHAR_REPORTERS := $(addprefix char/,capture_bench.tcl char_doc.tcl fits_doc.tcl margins.tcl \
-	liberty.tcl verilog.tcl kit_reference.tcl single_edge_doc.tcl clkq.tcl)
+	liberty.tcl verilog.tcl kit_reference.tcl single_edge_doc.tcl clkq.tcl overlap.tcl)
 CHAR_SOURCES := $(filter-out $(CHAR_REPORTERS),$(wildcard char/*.tcl))
 
 # ss and tt as two circuits of one ngspice session, each with every gate
@@ -40,6 +40,14 @@ CLKQ_RESULTS := $(foreach cell,$(CLKQ_CELLS),$(CLKQ_CORNERS:%=build/clkq/$(cell)
 clkq: $(CLKQ_RESULTS)
 $(CLKQ_CORNERS:%=build/clkq/\%/%.tcl) &: build/extracted/%.spice build/extracted/sky130_fd_sc_hd__inv_1.spice $(CHAR_SOURCES) char/clkq.tcl
 	@start=$$SECONDS; $(CHAR) clkq $* $(CLKQ_CORNERS); status=$$?; echo "time clkq $*: $$((SECONDS - start)) s"; exit $$status
+
+# Select overlap of Topology C's AOI22 at every clock edge, one ngspice process per corner
+OVERLAP_CELLS := zedet_sc_hd__detff_aoi_1
+OVERLAP_RESULTS := $(foreach cell,$(OVERLAP_CELLS),$(CLKQ_CORNERS:%=build/overlap/$(cell)/%.tcl))
+
+select-overlap: $(OVERLAP_RESULTS)
+$(CLKQ_CORNERS:%=build/overlap/\%/%.tcl) &: build/extracted/%.spice build/extracted/sky130_fd_sc_hd__inv_1.spice char/overlap.tcl
+	@start=$$SECONDS; $(CHAR) overlap $* $(CLKQ_CORNERS); status=$$?; echo "time overlap $*: $$((SECONDS - start)) s"; exit $$status
 
 # The sizing document sets dff_ms_1 beside dfxtp_1
 sizing-doc: $(CLKQ_CORNERS:%=build/clkq/sky130_fd_sc_hd__dfxtp_1/%.tcl)

@@ -1,10 +1,11 @@
-# Command line of the characterisation: sweep, check, doc, clkq, characterise, characterise-leaf, char-doc and capture
+# Command line of the characterisation: sweep, check, doc, clkq, characterise, characterise-leaf, char-doc, capture and overlap
 
 lappend auto_path [file dirname [file normalize [info script]]]
 package require zedet::char
 package require zedet::clkq
 package require zedet::leaf
 package require zedet::capture
+package require zedet::overlap
 
 proc usage {} {
     puts stderr "usage: tclsh char/main.tcl sweep --target NAME --gates CELLS CORNER ...\n\
@@ -14,7 +15,8 @@ proc usage {} {
        tclsh char/main.tcl characterise CELL ... CORNER ...\n\
        tclsh char/main.tcl characterise-leaf CELL ... CORNER ...\n\
        tclsh char/main.tcl char-doc OUT COMMIT CELL ... CORNER ...\n\
-       tclsh char/main.tcl capture CELL... (as a signoff command bench)"
+       tclsh char/main.tcl capture CELL... (as a signoff command bench)\n\
+       tclsh char/main.tcl overlap CELL CORNER ..."
     exit 2
 }
 
@@ -74,6 +76,10 @@ set failed [catch {
             lassign $arguments out commit
             lassign [cells_and_corners [lrange $arguments 2 end]] cells corners
             zedet::char::write_char_doc $out $cells $corners build/char/results $commit
+        }
+        overlap {
+            if {[llength $arguments] < 2} usage
+            zedet::overlap::run [lindex $arguments 0] [lrange $arguments 1 end]
         }
         capture {
             if {[llength $arguments] < 1} usage
