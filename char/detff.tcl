@@ -67,6 +67,12 @@ namespace eval ::zedet::char::detff {
     # at 1278 ps at ss_125C_1v60, the end of the bench's pulse bracket, so it
     # searches a bracket twice as wide.
     #
+    # Topology C's latch opens at the clock edge while the AOI22 still selects
+    # it until the other select has risen, so D must hold past that: its
+    # falling-edge hold was past 400 ps at tt_027C_1v80, outside the window of
+    # the default pace, and its low pulse taking a 0 failed at the end of the
+    # default bracket at ss_125C_1v60. It takes Topology B's paces and bracket.
+    #
     # A cell may bring its own grid and bench entries. dfxtp_1 takes the kit's
     # index grids, with 0.5 ns and 5 fF added to the delay grid because the
     # kit's constraint slews and our constraint load must lie on it.
@@ -74,6 +80,14 @@ namespace eval ::zedet::char::detff {
         zedet_sc_hd__detff_tg_1 {
             edges {rise fall}
             storage {rise sr fall sf}
+        }
+        zedet_sc_hd__detff_aoi_1 {
+            edges {rise fall}
+            storage {rise sr fall sf}
+            bench {
+                pace_ns {ss_125C_1v60 2.4 tt_027C_1v80 1.8 ff_n40C_1v95 1.4}
+                pulse_bracket_ps 2048
+            }
         }
         zedet_sc_hd__detff_c2mos_1 {
             edges {rise fall}
@@ -123,6 +137,7 @@ namespace eval ::zedet::char::detff {
 
     dict set ::zedet::char::kinds zedet_sc_hd__detff_tg_1 detff
     dict set ::zedet::char::kinds zedet_sc_hd__detff_c2mos_1 detff
+    dict set ::zedet::char::kinds zedet_sc_hd__detff_aoi_1 detff
     dict set ::zedet::char::kinds zedet_sc_hd__dff_ms_1 detff
     dict set ::zedet::char::kinds sky130_fd_sc_hd__dfxtp_1 detff
 }

@@ -67,6 +67,30 @@ namespace eval ::zedet::liberty {
             states {CLK D Q}
             legal 1
         } \
+        zedet_sc_hd__detff_aoi_1 {
+            inputs {CLK D}
+            outputs {Q}
+            clock CLK
+            node IQ
+            statetable {
+                "R L : - : L"
+                "R H : - : H"
+                "F L : - : L"
+                "F H : - : H"
+                "L - : - : N"
+                "H - : - : N"
+            }
+            functions {Q {state_function IQ}}
+            arcs {
+                {Q CLK rising_edge} {Q CLK falling_edge}
+                {D CLK setup_rising} {D CLK hold_rising}
+                {D CLK setup_falling} {D CLK hold_falling}
+            }
+            power {{Q CLK} {CLK {}}}
+            pulse CLK
+            states {CLK D Q}
+            legal 1
+        } \
         zedet_sc_hd__clkinv_1 {
             inputs {A CLK CLK_N}
             outputs {Y}
