@@ -341,6 +341,119 @@ test hd-engine-diffusion-gap {after a break the next strip keeps 0.27 um of fiel
     expr {[hd::col_x s3] - [hd::col_x s2] >= 0.52 - 1e-9}
 } -result 1
 
+# Topology C, its NAND2 pair and AOI22
+
+proc row_test::aoi_sizes {changes} {
+    variable root
+    set sizes [zedet::cells::load_sizes [file join $root views sizes zedet_sc_hd__detff_aoi_1.tcl]]
+    foreach {key width} $changes {
+        dict set sizes width $key $width
+    }
+    return $sizes
+}
+
+proc row_test::draw_aoi {{changes {}}} {
+    variable root
+    set ::sizes [aoi_sizes $changes]
+    set here [pwd]
+    cd $root
+    set failed [catch {uplevel #0 {source cells/layout/zedet_sc_hd__detff_aoi_1.tcl}} message]
+    cd $here
+    if {$failed} { error $message }
+    return $hd::sites
+}
+
+proc row_test::aoi_schematic_fingers {{changes {}}} {
+    variable root
+    set topology [zedet::cells::load_topology [file join $root cells topology detff_aoi.tcl]]
+    return [lsort [lmap device [zedet::cells::devices $topology [aoi_sizes $changes]] {
+        list [dict get $device name] [dict get $device width]
+    }]]
+}
+
+# Columns of one part of the row, as {kind n p} with each device's gate net
+proc row_test::part {first last} {
+    set list {}
+    set inside 0
+    foreach column $hd::columns {
+        if {[dict get $column name] eq $first} { set inside 1 }
+        if {$inside} {
+            if {[dict get $column kind] eq "slot"} {
+                lappend list [list slot [dict get $column n] [dict get $column p]]
+            } elseif {[dict get $column kind] eq "gate"} {
+                lappend list [list gate [lindex [dict get $column n] 1] [lindex [dict get $column p] 1]]
+            } else {
+                lappend list break
+            }
+        }
+        if {[dict get $column name] eq $last} break
+    }
+    return $list
+}
+
+test hd-row-aoi-sites {Topology C draws in 46 sites from its sizes} -body {
+    row_test::draw_aoi
+} -result 46
+
+test hd-row-aoi-fingers {Topology C draws every finger its schematic has} -body {
+    row_test::draw_aoi
+    expr {[row_test::drawn_fingers] eq [row_test::aoi_schematic_fingers]}
+} -result 1
+
+test hd-nand2-columns {a NAND2 puts its b n device before the output wall and its b p device after it} -body {
+    row_test::draw_aoi
+    set names [hd::column_names]
+    set first [lindex $names [expr {[lsearch -glob $names sr_nb.*] - 1}]]
+    set last [lindex $names [expr {[lsearch -glob $names sr_pb.*] + 1}]]
+    row_test::part $first $last
+} -result {{slot VGND VPWR} {gate SELF {}} {slot sr_x VPWR} {gate CKN CKN} {slot SELR SELR} {gate {} SELF} {slot VGND VPWR}}
+
+test hd-nand2-p-just-past {a 1.005 um select pfet is refused with the device named} -body {
+    row_test::draw_aoi {sel_p 1.005}
+} -returnCodes error -result {hd: device sr_pa (sel_p 1.005 um) is past the 1.00 um single-finger limit; the NAND2 is drawn in one finger}
+
+test hd-nand2-p-at-limit {a 1.00 um select pfet is drawn} -body {
+    string is integer [row_test::draw_aoi {sel_p 1.00}]
+} -result 1
+
+test hd-aoi-half-columns {the F half of the AOI22 pulls Y up through P with the select fingers bridged} -body {
+    row_test::draw_aoi
+    set names [hd::column_names]
+    set first [lindex $names [expr {[lsearch -glob $names af_d.*] - 1}]]
+    set gates [lsearch -all -inline -glob $names af_*]
+    set last [lindex $names [expr {[lsearch $names [lindex $gates end]] + 1}]]
+    list [row_test::part $first $last] \
+        [lmap name [lsearch -all -inline -glob $names af_s.*] {dict get [lindex $hd::columns [hd::column_index $name]] bridge}]
+} -result {{{slot VGND Y} {gate SFB SFB} {slot af_x_f1 P} {gate SELF SELF} {slot Y Y} {gate SELF SELF} {slot af_x_f2 P} {gate SFB SFB} {slot VGND Y}} {af_s af_s}}
+
+test hd-aoi-half-one-finger {AOI22 devices narrow enough for one finger are refused, because the floorplan draws two} -body {
+    row_test::draw_aoi {aoi_n 0.65}
+} -returnCodes error -result {hd: AOI22 devices aoi_n fold into 1 fingers; this floorplan draws two}
+
+test hd-aoi-half-three-fingers {AOI22 devices that fold into three fingers are refused} -body {
+    row_test::draw_aoi {aoi_p 2.005}
+} -returnCodes error -result {hd: AOI22 devices aoi_p fold into 3 fingers; this floorplan draws two}
+
+test hd-aoi-half-two-finger-limit {AOI22 devices at twice their single-finger limit are drawn} -body {
+    string is integer [row_test::draw_aoi {aoi_n 1.30 aoi_p 2.00}]
+} -result 1
+
+test hd-split-slot-taps {a split slot takes the low taps of its n net and the high taps of its p net} -body {
+    row_test::draw_aoi
+    set names [hd::column_names]
+    set slot [lindex $names [expr {[lsearch -glob $names af_d.*] - 1}]]
+    dict get [lindex $hd::columns [hd::column_index $slot]] taps
+} -result 1.795
+
+test hd-split-slot-rail {a split slot of VGND and VPWR is a rail slot that the next stage can share} -body {
+    row_test::draw_aoi
+    set names [hd::column_names]
+    set slot [lindex $names [expr {[lsearch -glob $names sf_nb.*] - 1}]]
+    list [dict get [lindex $hd::columns [hd::column_index $slot]] n] \
+        [dict get [lindex $hd::columns [hd::column_index $slot]] p] \
+        [dict get [lindex $hd::columns [expr {[hd::column_index $slot] - 1}]] kind]
+} -result {VGND VPWR gate}
+
 # Topology B and its clocked stacks
 
 proc row_test::draw_c2mos {{changes {}}} {
