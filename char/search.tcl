@@ -103,6 +103,11 @@ proc ::zedet::char::seeded_step {state mode offset pass} {
 # least passing offset (value_ps) and the greatest failing one.
 proc ::zedet::char::seeded_replay {name seed window trials} {
     set tolerance 0.01
+    # ngspice logs six significant digits, and the deck halves between logged
+    # offsets, so past 1 ns a trial can sit 0.011 ps from the exact midpoint
+    # (Topology C's falling-edge hold at ss_125C_1v60). Trials are compared to
+    # 2e-5 of their offset there.
+    set relative 2e-5
     lassign $window window_low window_high
     set bracket [seeded_get bracket_ps]
     set state [dict create low [expr {$seed - $bracket / 2.0}] high [expr {$seed + $bracket / 2.0}] \
@@ -124,7 +129,7 @@ proc ::zedet::char::seeded_replay {name seed window trials} {
         }
         lassign $trial logged_mode logged_offset pass
         if {$logged_mode ne $mode || ![string is double -strict $logged_offset]
-                || abs($logged_offset - $offset) > $tolerance} {
+                || abs($logged_offset - $offset) > max($tolerance, $relative * abs($offset))} {
             error "$name: trial [expr {$index + 1}] was $logged_mode at $logged_offset ps, not $mode at $offset ps"
         }
         if {$pass ni {0 1}} {

@@ -157,6 +157,30 @@ slave while it is high, and one output inverter from SSB (one finger per device)
 
 SM and SS share a met1 line, as do SMB and SSB, and SM, SS and SSB are labelled at the top level.
 
+zedet_sc_hd__detff_aoi_1 (Topology C) keeps Topology A's clock and input inverters and latches,
+with latch F mirrored straight after latch R. The select NAND2 pair and the AOI22 follow, so that
+the clocks and DB end before the merge (one finger per device, the AOI22 and output folded in
+two as drawn)::
+
+    [CKP] clk2 [rail] clk1 [CKN]
+    [rail] in [DB] tgr [SR] fbr_c fbr_d [rail] ir [SRB]
+    [SFB] if [rail] fbf_d fbf_c [SF] tgf [DB]
+    [rail] sr_nb [sr_x|VPWR] sr_a [SELR] sr_pb [rail] sf_nb [sf_x|VPWR] sf_a [SELF] sf_pb
+        [rail] ar_d [ar_x|P] ar_s [Y|VPWR] ar_s [ar_x|P] ar_d [rail]
+    [VGND|Y] af_d [af_x|P] af_s [Y] af_s [af_x|P] af_d [VGND|Y]
+    [rail] out [Q] out [rail]
+
+A slot written [n|p] contacts a different net in each row. Each NAND2 draws its n stack from the
+rail to its output wall and puts the p device of its second input alone after the wall, so the
+output is one wall and needs no second line. The R half of the AOI22 pulls P up from VPWR and the F
+half pulls Y up from P, which makes the F half's middle slot a Y wall. The select fingers of each
+half share one poly contact across the middle slot. SRB and SFB leave their latches on the met1
+lines at 1.795 and 1.47 um, the selects run at 0.82 and 1.145 um, P at 2.12 um, and Y at 0.495 um
+with a second line at 1.795 um in the F half, joined through the Y wall. The cell is 46 sites
+(21.16 um) at its sized widths, against Topology A's 28. The AOI22 and the select pair alone take
+about 18 of them, because the AOI22's devices fold in two and the NAND2 pair needs two diffusion
+chains with their own rail slots.
+
 Routing
 -------
 

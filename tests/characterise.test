@@ -224,6 +224,25 @@ test char-seeded-wrong-offset {a trial at another offset than the rule asks fail
     replay 0 {-500 500} {{low -32 0} {high 32 1} {halve 2 0}}
 } -returnCodes error -result {search x: trial 3 was halve at 2 ps, not halve at 0.0 ps}
 
+# Past 1 ns ngspice's six digits leave a trial up to 2e-5 of its offset from the exact midpoint.
+proc late_trials {eighth} {
+    list {low 968 0} {high 1032 0} {up 1160 0} {up 1300 1} {halve 1230 1} {halve 1195 0} \
+        {halve 1212.5 1} {halve 1203.75 1} [list halve $eighth 0] {halve 1201.5625 0} \
+        {halve 1202.65625 0} {halve 1203.203125 1}
+}
+
+test char-seeded-late-inside {a trial 0.015 ps from its midpoint at 1199.375 ps passes} -body {
+    summary [replay 1000 {900 1300} [late_trials 1199.36]]
+} -result {1203.203125 1202.65625 2 12}
+
+test char-seeded-late-past {a trial 0.035 ps from its midpoint at 1199.375 ps fails} -body {
+    replay 1000 {900 1300} [late_trials 1199.34]
+} -returnCodes error -result {search x: trial 9 was halve at 1199.34 ps, not halve at 1199.375 ps}
+
+test char-seeded-early-past {below 500 ps a trial 0.011 ps from its midpoint still fails} -body {
+    replay 0 {-500 500} {{low -32 0} {high 32 1} {halve 0.011 0}}
+} -returnCodes error -result {search x: trial 3 was halve at 0.011 ps, not halve at 0.0 ps}
+
 test char-seeded-stopped {a search that stops before its last halving fails} -body {
     replay 0 {-500 500} {{low -32 0} {high 32 1} {halve 0 0} {halve 16 1}}
 } -returnCodes error -result {search x stopped after 4 trials, before its halve trial at 8.0 ps}
