@@ -177,9 +177,9 @@ half pulls Y up from P, which makes the F half's middle slot a Y wall. The selec
 half share one poly contact across the middle slot. SRB and SFB leave their latches on the met1
 lines at 1.795 and 1.47 um, the selects run at 0.82 and 1.145 um, P at 2.12 um, and Y at 0.495 um
 with a second line at 1.795 um in the F half, joined through the Y wall. The cell is 46 sites
-(21.16 um) at its sized widths, against Topology A's 28. The AOI22 and the select pair alone take
-about 18 of them, because the AOI22's devices fold in two and the NAND2 pair needs two diffusion
-chains with their own rail slots.
+(21.16 um) at its sized widths, against Topology A's 28. The select pair and the AOI22 take
+10.4 um (about 23 sites) between latch F's transmission gate and the output inverter, because the
+AOI22's eight devices fold in two and each NAND2 has a column of its own for its second p device.
 
 Routing
 -------
