@@ -75,9 +75,10 @@ char-doc: $(CHAR_RESULTS) $(LEAF_RESULTS) build/second/$(SECOND_CORNER).tcl
 
 # Predicted beside measured delay of every sized cell. The clock-to-Q results and the sizes are
 # remade first when older than their inputs.
-sizing-doc: $(SIZES) $(foreach cell,$(SIZED_CELLS),$(CLKQ_CORNERS:%=build/clkq/$(cell)/%.tcl))
+sizing-doc: $(SIZES) $(foreach cell,$(SIZING_DOC_CELLS),$(CLKQ_CORNERS:%=build/clkq/$(cell)/%.tcl)) $(OVERLAP_RESULTS)
 	tclsh le/sizing_doc.tcl doc/sizing.rst $(SIZE_CORNER) "$(CLKQ_CORNERS)" \
-		$(foreach cell,$(SIZED_CELLS),$(cell):cells/topology/$(topology_$(cell)).tcl)
+		$(foreach cell,$(SIZING_DOC_CELLS),$(cell):cells/topology/$(topology_$(cell)).tcl) \
+		$(OVERLAP_CELLS:%=overlap:%)
 
 # Setup and hold margins of the DETFF per corner at the block's 5 ns period, from views/lib
 margins:

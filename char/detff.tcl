@@ -71,7 +71,10 @@ namespace eval ::zedet::char::detff {
     # it until the other select has risen, so D must hold past that: its
     # falling-edge hold was past 400 ps at tt_027C_1v80, outside the window of
     # the default pace, and its low pulse taking a 0 failed at the end of the
-    # default bracket at ss_125C_1v60. It takes Topology B's paces and bracket.
+    # default bracket at ss_125C_1v60. It takes Topology B's paces and bracket,
+    # except at ss_125C_1v60, where its falling-edge hold at the slowest clock
+    # and D slews needed a trial at 1316 ps against the 1293 ps that a 2.4 ns
+    # pace allows.
     #
     # A cell may bring its own grid and bench entries. dfxtp_1 takes the kit's
     # index grids, with 0.5 ns and 5 fF added to the delay grid because the
@@ -85,7 +88,7 @@ namespace eval ::zedet::char::detff {
             edges {rise fall}
             storage {rise sr fall sf}
             bench {
-                pace_ns {ss_125C_1v60 2.4 tt_027C_1v80 1.8 ff_n40C_1v95 1.4}
+                pace_ns {ss_125C_1v60 3.0 tt_027C_1v80 1.8 ff_n40C_1v95 1.4}
                 pulse_bracket_ps 2048
             }
         }

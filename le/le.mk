@@ -8,6 +8,10 @@ size-examples:
 # Cells sized from their topology paths, at the worst study corner from the committed fits. The
 # leaf gates keep their hand-written unit sizes and are not listed here.
 SIZED_CELLS := zedet_sc_hd__detff_tg_1 zedet_sc_hd__detff_c2mos_1 zedet_sc_hd__detff_aoi_1 zedet_sc_hd__dff_ms_1
+# Topology C's clock path has a select NAND2 where the others have their second clock inverter,
+# which the predicted-against-measured tables of the sizing document do not take yet. Its select
+# overlap has a section of its own there.
+SIZING_DOC_CELLS := $(filter-out zedet_sc_hd__detff_aoi_1,$(SIZED_CELLS))
 SIZE_CORNER := ss_125C_1v60
 SIZES := $(SIZED_CELLS:%=build/sizes/%.tcl)
 LEAF_SIZES := $(filter-out $(SIZED_CELLS:%=views/sizes/%.tcl),$(wildcard views/sizes/*.tcl))

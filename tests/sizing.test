@@ -489,6 +489,103 @@ test sizing-document-no-nan {no figure in the document is NaN or infinite} -body
 test sizing-main-usage {the writer without its arguments prints its usage} -body {
     set code [catch {exec [info nameofexecutable] [file join $sizing_root le sizing_doc.tcl]} message]
     list $code $message
-} -result {1 {usage: tclsh le/sizing_doc.tcl OUT SIZE_CORNER CORNERS CELL:TOPOLOGY ...}}
+} -result {1 {usage: tclsh le/sizing_doc.tcl OUT SIZE_CORNER CORNERS CELL:TOPOLOGY ... [overlap:CELL ...]}}
+
+# Select overlap
+
+set overlap_cell zedet_sc_hd__detff_aoi_1
+set overlap_cases [file join $sizing_cases overlap]
+
+proc with_overlap_root {root script} {
+    set saved $zedet::sizing::overlap_root
+    set zedet::sizing::overlap_root $root
+    set failed [catch {uplevel 1 $script} result]
+    set zedet::sizing::overlap_root $saved
+    if {$failed} { error $result }
+    return $result
+}
+
+proc overlap_copy {name corner old new} {
+    set folder [file join $::sizing_scratch $name $::overlap_cell]
+    file mkdir $folder
+    foreach each $::corners {
+        file copy -force [file join $::overlap_cases $::overlap_cell $each.tcl] $folder
+    }
+    set path [file join $folder $corner.tcl]
+    write_text $path [string map [list $old $new] [read_text $path]]
+    return [file join $::sizing_scratch $name]
+}
+
+test sizing-overlap-read {the stored results give the least overlaps and the lowest higher select} -body {
+    with_overlap_root $overlap_cases {
+        set overlap [zedet::sizing::read_overlap $overlap_cell tt_027C_1v80]
+        list [dict get $overlap least] [dict get $overlap floor_v]
+    }
+} -result {{rise 223.3 fall 119.5} 1.390}
+
+test sizing-overlap-missing {a corner without results fails} -body {
+    with_overlap_root [file join $sizing_scratch nowhere] {
+        zedet::sizing::read_overlap $overlap_cell tt_027C_1v80
+    }
+} -returnCodes error -match glob -result {select-overlap results file */nowhere/zedet_sc_hd__detff_aoi_1/tt_027C_1v80.tcl does not exist}
+
+test sizing-overlap-garbled {an overlap that is no number fails} -body {
+    with_overlap_root [overlap_copy garbled_overlap tt_027C_1v80 {overlap_ps 119.51} {overlap_ps x119}] {
+        zedet::sizing::read_overlap $overlap_cell tt_027C_1v80
+    }
+} -returnCodes error -match glob -result {*tt_027C_1v80.tcl at edge 2: overlap_ps is "x119", not a number}
+
+test sizing-overlap-no-least {results without the least overlaps fail} -body {
+    with_overlap_root [overlap_copy no_least ff_n40C_1v95 {dict set overlap least} {dict set overlap lowest}] {
+        zedet::sizing::read_overlap $overlap_cell ff_n40C_1v95
+    }
+} -returnCodes error -match glob -result {select-overlap results * have no least}
+
+test sizing-overlap-floor-lowest-last {the lowest higher select is found when a later edge has it} -body {
+    with_overlap_root [overlap_copy floor_last tt_027C_1v80 {floor_v 1.390} {floor_v 1.391}] {
+        dict get [zedet::sizing::read_overlap $overlap_cell tt_027C_1v80] floor_v
+    }
+} -result 1.391
+
+test sizing-overlap-floor-lowest-first {the lowest higher select is found when the first edge has it} -body {
+    with_overlap_root [overlap_copy floor_first tt_027C_1v80 {floor_v 1.645} {floor_v 1.300}] {
+        dict get [zedet::sizing::read_overlap $overlap_cell tt_027C_1v80] floor_v
+    }
+} -result 1.300
+
+test sizing-hand-crossing {a crossing between two samples is read by straight-line interpolation} -body {
+    format %.5f [zedet::sizing::hand_crossing {4.257 0.89959 4.259 0.91553} 0.9]
+} -result 4.25705
+
+test sizing-hand-crossing-outside {samples that do not straddle VDD/2 fail} -body {
+    zedet::sizing::hand_crossing {4.259 0.91553 4.261 0.93} 0.9
+} -returnCodes error -result {the hand samples 4.259 0.91553 4.261 0.93 do not straddle 0.9 V}
+
+test sizing-hand-agrees {the hand reading of the first rising edge at tt agrees with the bench} -body {
+    with_overlap_root $overlap_cases {
+        lassign [zedet::sizing::hand_overlap [dict create tt_027C_1v80 \
+            [zedet::sizing::read_overlap $overlap_cell tt_027C_1v80]]] on off hand bench
+        list [format %.2f $hand] $bench
+    }
+} -result {223.49 223.49}
+
+test sizing-hand-disagrees {a bench figure 0.6 ps from the hand reading fails} -body {
+    with_overlap_root [overlap_copy hand_off tt_027C_1v80 {overlap_ps 223.49} {overlap_ps 224.09}] {
+        zedet::sizing::hand_overlap [dict create tt_027C_1v80 [zedet::sizing::read_overlap $overlap_cell tt_027C_1v80]]
+    }
+} -returnCodes error -result {the hand reading gives 223.49 ps of overlap at tt_027C_1v80 edge 1 and the bench 224.09 ps}
+
+test sizing-hand-within {a bench figure 0.4 ps from the hand reading passes} -body {
+    with_overlap_root [overlap_copy hand_near tt_027C_1v80 {overlap_ps 223.49} {overlap_ps 223.89}] {
+        lindex [zedet::sizing::hand_overlap [dict create tt_027C_1v80 [zedet::sizing::read_overlap $overlap_cell tt_027C_1v80]]] 3
+    }
+} -result 223.89
+
+test sizing-overlap-section {the section tabulates every corner} -body {
+    with_overlap_root $overlap_cases {
+        set lines [zedet::sizing::overlap_section $overlap_cell $corners]
+        lsearch -all -inline -regexp $lines {^(ss|tt|ff)_}
+    }
+} -result {{ss_125C_1v60  484.9         268.3          1.364              308.8             794.1} {tt_027C_1v80  223.3         119.5          1.390              200.6             424.1} {ff_n40C_1v95  132.3         69.4           1.414              142.8             275.2}}
 
 cleanupTests
