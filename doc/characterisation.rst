@@ -68,6 +68,19 @@ it searches a bracket twice as wide. Those longer runs cost time: in the CI run 
 corners took 160 to 216 s of ngspice each, over the 2 core-minutes that a cell and corner may take,
 and the row zedet:budget:char_c2mos in signoff/pending holds the figures.
 
+Topology C (zedet_sc_hd__detff_aoi_1) goes through the same deck with Topology A's storage nets
+SR and SF, which hold the bit inverted. A latch opens at its clock edge while the AOI22 still
+selects it, until the other select has risen and its own has fallen, so D must hold well past the
+edge. At tt_027C_1v80 the falling-edge hold search needed a trial at 424 ps, outside the window of
+the 1.0 ns pace, and in the Liberty the falling-edge hold reaches 0.688 ns there and 1.256 ns at
+ss_125C_1v60, at the slowest slews. The cell brings Topology B's paces at tt and ff (1.8 and
+1.4 ns), 3.0 ns at ss, and Topology B's wider pulse bracket. Its three corners took 266, 164 and
+139 s of ngspice (layout of commit 02d5354, tt and ff with the bench entries of commit 4a0a12a
+and ss with those of commit 29a2ca5), over the 2 core-minutes that a cell and corner may take,
+and the row zedet:budget:char_aoi in signoff/pending holds the figures. Past 1 ns, ngspice logs a
+trial's offset to six digits and the deck halves between logged offsets, so a trial can sit
+0.011 ps from the exact midpoint. The search replay therefore allows 2e-5 of the offset there.
+
 The single-edge reference zedet_sc_hd__dff_ms_1 is characterised the way the kit's dfxtp_1 is
 below: only the rising edge, setup_rising and hold_rising, and an ff group with Q = IQ, which the
 Verilog writer turns into ``always @(posedge CLK)``. Its master net SM and the slave's inverted
