@@ -253,6 +253,10 @@ zedet_sc_hd__detff_c2mos_1     44.3          43.0          44.8
 zedet_sc_hd__dff_ms_1          60.1          52.5          57.3
 =============================  ============  ============  ============
 
+Topology C joined the bench at commit 5d66ae8. ``signoff sim signoff/cells.toml capture --corner
+CORNER`` there gave 0 in every figure for every DETFF at every corner, and Topology C's own run
+took 45.3, 41.1 and 31.0 s of ngspice at ss_125C_1v60, tt_027C_1v80 and ff_n40C_1v95.
+
 Before Topology B joined the bench, ``signoff sim signoff/cells.toml capture --corner CORNER``
 on the tree of commit a2239ce took 28 to 33 s a corner for Topology A alone, and reading the
 66,000 samples of a run took 200 s until the waveform reader built its columns with lappend, and
@@ -299,11 +303,17 @@ zedet_sc_hd__detff_tg_1     ff_n40C_1v95   0               0               0    
 zedet_sc_hd__detff_c2mos_1  ss_125C_1v60   36              27              32             misses
 zedet_sc_hd__detff_c2mos_1  tt_027C_1v80   0               0               0              captures
 zedet_sc_hd__detff_c2mos_1  ff_n40C_1v95   0               0               0              captures
+zedet_sc_hd__detff_aoi_1    ss_125C_1v60   24              27              22             misses
+zedet_sc_hd__detff_aoi_1    tt_027C_1v80   0               0               0              captures
+zedet_sc_hd__detff_aoi_1    ff_n40C_1v95   0               0               0              captures
 ==========================  =============  ==============  ==============  =============  ========
 
 The command judges each cell of the bench on its own line and prints the verdict only when every
 DETFF misses at ss_125C_1v60 alone, so a half-period that also failed Topology B at tt would no
-longer be caught. These outcomes are from the fault's replay in the CI run of commit a31eb89.
+longer be caught. The rows of Topologies A and B are from the fault's replay in the CI run of
+commit a31eb89. Those of Topology C are from ``tclsh tests/faults/capture_one_corner.tcl`` on a
+scratch clone of commit 5d66ae8 with the patch applied, which printed "capture misses at
+ss_125C_1v60 alone" and gave the same figures for the other two cells.
 Topology B at 0.8 ns was also run alone at tt_027C_1v80 outside signoff, on the netlist of that
 tree, and captured every edge.
 
