@@ -133,9 +133,9 @@ bench is not built yet, and the characteriser applies the second rule to its pul
        that turns on rises before the other falls. ``signoff sim signoff/cells.toml capture
        --corner CORNER`` at commit 5d66ae8 gave it 0 glitch errors (and 0 rising and falling
        errors) over 127 judged edges at ss_125C_1v60, tt_027C_1v80 and ff_n40C_1v95.
-       make select-overlap (run as tclsh char/main.tcl overlap at commit d0c9b8a) found both
-       selects above VDD/2 for at least 484.9, 223.3 and 132.3 ps at the rising edges and 268.3,
-       119.5 and 69.4 ps at the falling edges at ss, tt and ff, and never both below it.
+       make select-overlap at commit bed5196 found both selects above VDD/2 for at least 484.9,
+       223.3 and 132.3 ps at the rising edges and 268.3, 119.5 and 69.4 ps at the falling edges at
+       ss, tt and ff, and never both below it.
      - The AOI22 of Topology C is driven by local selects that overlap high at both clock edges.
        A capture row fails if Q leaves its rail when consecutive captured bits are equal.
    * - The minimum pulse width can pass although the bit captured at the pulse's first edge never
