@@ -68,7 +68,10 @@ dict set topology devices {
 # extract of the layout of commit 0f0eb43, parasitics c). CKN and CKP swing in opposite
 # directions, and so do SELR and SELF, so their mutual coupling (1.07 and 0.63 fF) is counted
 # twice on CKN and SELR.
-# pin_wire is Topology A's share until this cell's pin capacitance is measured.
+# pin_wire is the share of a pin's limit that its wiring takes, the measured pin capacitance less
+# the fitted gate capacitance, rounded up to 0.05 fF. The characteriser measured 1.965 fF on CLK
+# and 1.833 fF on D at tt_027C_1v80 (layout of commit 02d5354), against 1.771 and 1.839 fF of
+# fitted gate, so CLK keeps Topology A's 0.20 fF and D needs none.
 dict set topology paths {
     clk_to_q {
         pin CLK
