@@ -17,6 +17,7 @@ packages, ngspice decks are written by Tcl, and the tests are tcltest. Make driv
 | `make test` | builds what `make` builds, then runs the tcltest suites, the h = 5 fit check, the second simulation of the tt Liberty (`make second-check`), `signoff run signoff/cells.toml` and `signoff run signoff/kit_reference.toml` |
 | `make sizes` | sizes each cell by logical effort from its topology paths and views/fits at ss_125C_1v60 into build/sizes (`make views` copies them to views/sizes, which the layouts are drawn from) |
 | `make clkq` | runs the clock-to-Q bench on every sized flip-flop and on the kit's dfxtp_1 at all three corners, one ngspice process per cell and corner |
+| `make select-overlap` | runs the select-overlap bench on Topology C's extracted cell at all three corners: how long both AOI22 selects stay above VDD/2 at each clock edge, failing when they do not overlap or are both below it |
 | `make lib` | writes build/lib/zedet_sc_hd__CORNER.lib for each study corner from the results in build/char/results/CELL/CORNER.tcl |
 | `make verilog` | writes build/verilog/CELL.v for each cell from the tt_027C_1v80 Liberty |
 | `make second` | runs our second simulation of the Liberty figures that signoff compares only loosely (setup, hold, pulse width, pin capacitance, internal energy) on the extracted DETFF at tt_027C_1v80, one ngspice process per deck, into build/second/tt_027C_1v80.tcl |
