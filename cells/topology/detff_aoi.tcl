@@ -61,7 +61,9 @@ dict set topology devices {
 # entered at the select that turns on.
 # The select NAND2 is entered at its clock pin (nand2_1 A), because the clock arrives after the
 # other select has settled. The second clock inverter sits on no timed path at the rising edge
-# and stays at the minimum. SELR also gates the other NAND2's feedback devices.
+# and stays at the minimum, because the sizer takes one path from each pin. At that size CKP
+# trailed CKN by 216 ps at tt_027C_1v80 (make clkq), which lengthens the overlap and every delay
+# that waits for SELF. SELR also gates the other NAND2's feedback devices.
 # The Q fall at the rising edge waits for SELF to fall as well, one clock inverter and one NAND2
 # later than the path below, because the selects overlap.
 # The wire loads are each node's wiring, read off the extraction of the first drawing (signoff
