@@ -9,9 +9,10 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 
 # cell -> topology file
-CELLS := zedet_sc_hd__detff_tg_1 zedet_sc_hd__detff_c2mos_1 zedet_sc_hd__dff_ms_1 zedet_sc_hd__clkinv_1 zedet_sc_hd__tgmux2i_1
+CELLS := zedet_sc_hd__detff_tg_1 zedet_sc_hd__detff_c2mos_1 zedet_sc_hd__detff_aoi_1 zedet_sc_hd__dff_ms_1 zedet_sc_hd__clkinv_1 zedet_sc_hd__tgmux2i_1
 topology_zedet_sc_hd__detff_tg_1 := detff_tg
 topology_zedet_sc_hd__detff_c2mos_1 := detff_c2mos
+topology_zedet_sc_hd__detff_aoi_1 := detff_aoi
 topology_zedet_sc_hd__clkinv_1 := clkinv
 topology_zedet_sc_hd__tgmux2i_1 := tgmux2i
 topology_zedet_sc_hd__dff_ms_1 := dff_ms
@@ -74,9 +75,10 @@ char-doc: $(CHAR_RESULTS) $(LEAF_RESULTS) build/second/$(SECOND_CORNER).tcl
 
 # Predicted beside measured delay of every sized cell. The clock-to-Q results and the sizes are
 # remade first when older than their inputs.
-sizing-doc: $(SIZES) $(foreach cell,$(SIZED_CELLS),$(CLKQ_CORNERS:%=build/clkq/$(cell)/%.tcl))
+sizing-doc: $(SIZES) $(foreach cell,$(SIZING_DOC_CELLS),$(CLKQ_CORNERS:%=build/clkq/$(cell)/%.tcl)) $(OVERLAP_RESULTS)
 	tclsh le/sizing_doc.tcl doc/sizing.rst $(SIZE_CORNER) "$(CLKQ_CORNERS)" \
-		$(foreach cell,$(SIZED_CELLS),$(cell):cells/topology/$(topology_$(cell)).tcl)
+		$(foreach cell,$(SIZING_DOC_CELLS),$(cell):cells/topology/$(topology_$(cell)).tcl) \
+		$(OVERLAP_CELLS:%=overlap:%)
 
 # Setup and hold margins of the DETFF per corner at the block's 5 ns period, from views/lib
 margins:
