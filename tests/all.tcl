@@ -11,8 +11,11 @@ if {[info exists ::env(ZEDET_TEST_LOG)]} {
 file mkdir [file dirname $::all_log]
 file delete $::all_log
 
-tcltest::configure -testdir $::all_here -singleproc 1 -verbose {start pass fail error} \
-    -outfile $::all_log {*}$argv
+# Scratch files of the suites go under build, never into the checkout
+set ::all_scratch [file join [pwd] build tcltest]
+file mkdir $::all_scratch
+tcltest::configure -testdir $::all_here -tmpdir $::all_scratch -singleproc 1 \
+    -verbose {start pass fail error} -outfile $::all_log {*}$argv
 tcltest::runAllTests
 
 set text [read [set in [open $::all_log]]][close $in]
