@@ -14,83 +14,40 @@ if {[info commands ::zedet::char::corner_get] eq ""} {
 namespace eval ::zedet::liberty {
     variable library_prefix zedet_sc_hd
 
+    # Every DETFF: a statetable with a row for each clock edge, and arcs on both edges
+    variable detff {
+        inputs {CLK D}
+        outputs {Q}
+        clock CLK
+        node IQ
+        statetable {
+            "R L : - : L"
+            "R H : - : H"
+            "F L : - : L"
+            "F H : - : H"
+            "L - : - : N"
+            "H - : - : N"
+        }
+        functions {Q {state_function IQ}}
+        arcs {
+            {Q CLK rising_edge} {Q CLK falling_edge}
+            {D CLK setup_rising} {D CLK hold_rising}
+            {D CLK setup_falling} {D CLK hold_falling}
+        }
+        power {{Q CLK} {CLK {}}}
+        pulse CLK
+        states {CLK D Q}
+        legal 1
+    }
+
     # What each cell must bring: its pins, the arcs and power entries the
     # results must hold, and the input states that leakage covers. legal is
     # an expr over those states; the leaf gates take their select pairs as
     # complements only.
     variable cells [dict create \
-        zedet_sc_hd__detff_tg_1 {
-            inputs {CLK D}
-            outputs {Q}
-            clock CLK
-            node IQ
-            statetable {
-                "R L : - : L"
-                "R H : - : H"
-                "F L : - : L"
-                "F H : - : H"
-                "L - : - : N"
-                "H - : - : N"
-            }
-            functions {Q {state_function IQ}}
-            arcs {
-                {Q CLK rising_edge} {Q CLK falling_edge}
-                {D CLK setup_rising} {D CLK hold_rising}
-                {D CLK setup_falling} {D CLK hold_falling}
-            }
-            power {{Q CLK} {CLK {}}}
-            pulse CLK
-            states {CLK D Q}
-            legal 1
-        } \
-        zedet_sc_hd__detff_c2mos_1 {
-            inputs {CLK D}
-            outputs {Q}
-            clock CLK
-            node IQ
-            statetable {
-                "R L : - : L"
-                "R H : - : H"
-                "F L : - : L"
-                "F H : - : H"
-                "L - : - : N"
-                "H - : - : N"
-            }
-            functions {Q {state_function IQ}}
-            arcs {
-                {Q CLK rising_edge} {Q CLK falling_edge}
-                {D CLK setup_rising} {D CLK hold_rising}
-                {D CLK setup_falling} {D CLK hold_falling}
-            }
-            power {{Q CLK} {CLK {}}}
-            pulse CLK
-            states {CLK D Q}
-            legal 1
-        } \
-        zedet_sc_hd__detff_aoi_1 {
-            inputs {CLK D}
-            outputs {Q}
-            clock CLK
-            node IQ
-            statetable {
-                "R L : - : L"
-                "R H : - : H"
-                "F L : - : L"
-                "F H : - : H"
-                "L - : - : N"
-                "H - : - : N"
-            }
-            functions {Q {state_function IQ}}
-            arcs {
-                {Q CLK rising_edge} {Q CLK falling_edge}
-                {D CLK setup_rising} {D CLK hold_rising}
-                {D CLK setup_falling} {D CLK hold_falling}
-            }
-            power {{Q CLK} {CLK {}}}
-            pulse CLK
-            states {CLK D Q}
-            legal 1
-        } \
+        zedet_sc_hd__detff_tg_1 $detff \
+        zedet_sc_hd__detff_c2mos_1 $detff \
+        zedet_sc_hd__detff_aoi_1 $detff \
         zedet_sc_hd__clkinv_1 {
             inputs {A CLK CLK_N}
             outputs {Y}

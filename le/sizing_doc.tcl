@@ -29,8 +29,8 @@ namespace eval zedet::sizing {
     # Our cell and the kit cell that the bench measures beside it
     variable kit_pairs {zedet_sc_hd__dff_ms_1 sky130_fd_sc_hd__dfxtp_1}
 
-    # Select-overlap bench results (make select-overlap), and one edge read by hand off the
-    # bench's sampled selects (selects.dat of the run that make select-overlap makes, at commit d0c9b8a): SELR
+    # Select-overlap bench results (make select-overlap), and the samples around VDD/2 of one edge,
+    # copied from the bench's sampled selects (selects.dat of the run that make select-overlap makes, at commit d0c9b8a): SELR
     # crosses 0.9 V between the samples at 4.257 ns (0.89959 V) and 4.259 ns (0.91553 V), SELF
     # between 4.479 ns (0.91462 V) and 4.481 ns (0.89559 V).
     variable overlap_root build/overlap
@@ -40,7 +40,7 @@ namespace eval zedet::sizing {
     }
     variable overlap_agree_ps 0.5
 
-    # Hand-sized Topology A measured by make clkq at commit 5b771d0, in ps
+    # Topology A at the fixed widths of its first drawing, measured by make clkq at commit 5b771d0, in ps
     variable reference {
         zedet_sc_hd__detff_tg_1 {
             commit 5b771d0
@@ -742,8 +742,8 @@ proc zedet::sizing::clock_section {data name} {
 
     if {[dict exists $reference $cell]} {
         set commit [dict get $reference $cell commit]
-        lappend lines {*}[para "Before it was sized by logical effort, $cell was sized by hand and\
-            measured by make clkq at commit $commit. Those figures are kept here as its reference."]
+        lappend lines {*}[para "Before it was sized by logical effort, $cell was drawn at the fixed\
+            widths of its first sizes file and measured by make clkq at commit $commit. Those figures are kept here as its reference."]
         set rows {}
         foreach corner [dict get $data corners] {
             if {![dict exists $reference $cell corners $corner]} {
@@ -758,7 +758,7 @@ proc zedet::sizing::clock_section {data name} {
                 }
             }
         }
-        lappend lines {*}[table [list corner CLK Q "hand-sized, $commit" now "change (%)"] $rows] ""
+        lappend lines {*}[table [list corner CLK Q "first drawing, $commit" now "change (%)"] $rows] ""
     }
     return $lines
 }
@@ -901,7 +901,7 @@ proc zedet::sizing::skew_section {data} {
     set has_reference [dict exists $reference $cell]
     set header {corner figure now}
     if {$has_reference} {
-        lappend header "hand-sized, [dict get $reference $cell commit]"
+        lappend header "first drawing, [dict get $reference $cell commit]"
     }
     if {$single} {
         lappend lines {*}[para "Skew is CKP's crossing less CKN's, the larger of the two events at the\
@@ -1683,10 +1683,10 @@ proc zedet::sizing::overlap_section {cell corners} {
         SELF, so Topology C's clock-to-Q is longer with Q falling than with Q rising. A latch opens at the clock edge while the AOI22 still selects it, so D must also
         hold until that latch's select has fallen."]
     lassign [hand_overlap $overlaps] on off hand bench
-    lappend lines {*}[para "As a check we read the first rising edge at\
-        [dict get $overlap_hand corner] by hand off the bench's sampled selects (tclsh char/main.tcl\
-        overlap, as make select-overlap runs it, at commit [dict get $overlap_hand commit]). Between the two samples around\
-        VDD/2, SELR crosses at [format %.5f $on] ns and SELF at [format %.5f $off] ns, so both are\
+    lappend lines {*}[para "As a check we took the samples around VDD/2 at the first rising edge at\
+        [dict get $overlap_hand corner] from the bench's sampled selects (tclsh char/main.tcl\
+        overlap, as make select-overlap runs it, at commit [dict get $overlap_hand commit]) and\
+        interpolated each crossing linearly between its two samples: SELR crosses at [format %.5f $on] ns and SELF at [format %.5f $off] ns, so both are\
         high for [format %.2f $hand] ps, against [format %.2f $bench] ps from the bench."]
     return $lines
 }
