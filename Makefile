@@ -24,7 +24,7 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 .PHONY: all build layouts schematics views test tcltest signoff pending clean sizing-doc margins
 .DELETE_ON_ERROR:
 
-all: layouts schematics sizes fits ff lib verilog kit-lib
+all: layouts schematics sizes fits ff lib verilog kit-lib block
 
 layouts: $(GDS) $(LEF)
 schematics: $(SPICE)
@@ -61,6 +61,7 @@ include char/char.mk
 include char/liberty.mk
 include char/second/second.mk
 include char/kit_reference.mk
+include block/block.mk
 
 # Figure tables of doc/characterisation.rst, naming the commit of the results, and the second
 # check's comparison as it printed it
@@ -100,6 +101,7 @@ build:
 	@start=$$SECONDS; $(MAKE) --no-print-directory sizes || exit 1; echo "time sizes: $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory -j$$(nproc) fits ff characterise characterise-leaf characterise-kit || exit 1; echo "time simulate: $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory lib verilog kit-lib || exit 1; echo "time lib: $$((SECONDS - start)) s"
+	@start=$$SECONDS; $(MAKE) --no-print-directory block || exit 1; echo "time block: $$((SECONDS - start)) s"
 
 # Every part runs even when an earlier one fails, and the target fails if any did.
 test: build

@@ -46,6 +46,7 @@ proc draw_main {} {
     cd $root
     gds write $build/gds/$cell.gds
     lef write $build/lef/$cell.lef
+    hd::drop_obsolete_lef $build/lef/$cell.lef
 
     # Magic's own full-rule DRC, reported here as a first look; signoff judges
     drc style drc(full)

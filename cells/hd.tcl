@@ -1277,3 +1277,14 @@ proc hd::m1_near {x net} {
     }
     return 0
 }
+
+# Magic writes NOWIREEXTENSIONATPIN, which LEF 5.6 made obsolete and OpenROAD warns about
+proc hd::drop_obsolete_lef {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept [lsearch -all -inline -not -regexp $lines {^\s*NOWIREEXTENSIONATPIN\M}]
+    set channel [open $path w]
+    puts -nonewline $channel [join $kept \n]
+    close $channel
+}

@@ -517,4 +517,24 @@ test hd-clocked-missing-width {a stack with a size key missing from the sizes is
     clocked kr keep keepck SRB CKP CKN SR rail first {} {}
 } -returnCodes error -result {hd: the sizes have no width for size key "keepck_n"}
 
+# LEF clean-up
+
+test hd-lef-obsolete-dropped {the obsolete NOWIREEXTENSIONATPIN line is dropped and every other line kept} -setup {
+    set path [makeFile "VERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\nMACRO cell_a\nEND cell_a" lef_obsolete.lef]
+} -body {
+    hd::drop_obsolete_lef $path
+    viewFile lef_obsolete.lef
+} -result "VERSION 5.7 ;\nMACRO cell_a\nEND cell_a"
+
+test hd-lef-clean-kept {a LEF without the line is written back unchanged} -setup {
+    set path [makeFile "VERSION 5.7 ;\nMACRO cell_a\n  PROPERTY NOWIREEXTENSIONATPINX 1 ;\nEND cell_a" lef_clean.lef]
+} -body {
+    hd::drop_obsolete_lef $path
+    viewFile lef_clean.lef
+} -result "VERSION 5.7 ;\nMACRO cell_a\n  PROPERTY NOWIREEXTENSIONATPINX 1 ;\nEND cell_a"
+
+test hd-lef-missing {a missing LEF is an error} -body {
+    hd::drop_obsolete_lef [file join [temporaryDirectory] no_such.lef]
+} -returnCodes error -match glob -result {couldn't open *no_such.lef*}
+
 cleanupTests
