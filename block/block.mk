@@ -8,7 +8,7 @@ BLOCK_REPORTS := $(BLOCK_WORK)/reports/sky130hd/zedet_block/base
 BLOCK_LOGS := $(BLOCK_WORK)/logs/sky130hd/zedet_block/base
 BLOCK_FINAL := $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v
 
-.PHONY: block
+.PHONY: block block-doc
 
 block: $(BLOCK_FINAL)
 
@@ -21,3 +21,8 @@ $(BLOCK_FINAL) &: block/rtl/zedet_block.v block/flow/config.mk block/flow/block.
 		WORK_HOME=$(CURDIR)/$(BLOCK_WORK) ZEDET_ROOT=$(CURDIR) ZEDET_CELLS="$(CELLS)" \
 		> $(BLOCK_WORK)/flow.log 2>&1 || { tail -n 40 $(BLOCK_WORK)/flow.log; exit 1; }
 	@grep -E '^(Total|[0-9]_[0-9a-z_]+) ' $(BLOCK_WORK)/flow.log | tail -n 25
+
+# Figures of doc/block.rst from the finished flow
+block-doc: $(BLOCK_FINAL)
+	tclsh block/report.tcl $(BLOCK_LOGS)/6_report.json $(BLOCK_RESULTS)/6_final.v doc/block_figures.rst \
+		"$(CHAR_DOC_COMMIT)" $(CELLS)
