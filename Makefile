@@ -62,6 +62,7 @@ include char/liberty.mk
 include char/second/second.mk
 include char/kit_reference.mk
 include block/block.mk
+include block/tb/tb.mk
 
 # Figure tables of doc/characterisation.rst, naming the commit of the results, and the second
 # check's comparison as it printed it

@@ -1,0 +1,40 @@
+# Icarus Verilog testbench of the block. block-tb runs the routed netlist from `make block`,
+# block-tb-rtl the RTL, both against block/tb/expected.mem.
+#
+# -gspecify applies the specify delays of our cells, which come from the tt_027C_1v80 Liberty.
+# The kit's sky130_fd_sc_hd models give every path 0:0:0 in their specify blocks, so the kit's
+# glue, buffers and clock tree switch in zero time and wires carry no delay. Icarus ignores the
+# $setuphold checks. UNIT_DELAY is left empty for the kit's flip-flop primitives.
+
+BLOCK_TB_SEED := 2026
+BLOCK_TB_EDGES := 256
+BLOCK_TB_WORK := build/block_tb
+BLOCK_TB_NETLIST := $(BLOCK_RESULTS)/6_final.v
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+BLOCK_TB_SOURCES := block/tb/zedet_block_tb.v $(wildcard views/verilog/*.v)
+BLOCK_TB_IVERILOG := iverilog -g2012 -gspecify -DUNIT_DELAY= -s zedet_block_tb
+BLOCK_TB_VVP := vvp -n $(BLOCK_TB_WORK)/sim.vvp +stimulus=block/tb/stimulus.mem \
+	+expected=block/tb/expected.mem +edges=$(BLOCK_TB_EDGES)
+
+.PHONY: block-tb block-tb-rtl block-tb-mem
+
+# Remakes the committed stimulus and expected outputs
+block-tb-mem:
+	tclsh block/tb/expected.tcl stimulus $(BLOCK_TB_SEED) $(BLOCK_TB_EDGES) block/tb/stimulus.mem
+	tclsh block/tb/expected.tcl expected block/tb/stimulus.mem block/tb/expected.mem
+
+# The netlist is not remade here, so a missing one fails the target.
+block-tb:
+	@start=$$SECONDS; status=0; mkdir -p $(BLOCK_TB_WORK); \
+	test -f $(BLOCK_TB_NETLIST) || { echo "block-tb: no routed netlist $(BLOCK_TB_NETLIST)"; status=1; }; \
+	[ $$status -ne 0 ] || $(BLOCK_TB_IVERILOG) -o $(BLOCK_TB_WORK)/sim.vvp $(BLOCK_TB_SOURCES) $(BLOCK_TB_NETLIST) \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v 2> $(BLOCK_TB_WORK)/iverilog.log || { cat $(BLOCK_TB_WORK)/iverilog.log; status=1; }; \
+	[ $$status -ne 0 ] || $(BLOCK_TB_VVP) || status=1; \
+	echo "time block-tb: $$((SECONDS - start)) s"; exit $$status
+
+block-tb-rtl:
+	@start=$$SECONDS; status=0; mkdir -p $(BLOCK_TB_WORK); \
+	$(BLOCK_TB_IVERILOG) -o $(BLOCK_TB_WORK)/sim.vvp $(BLOCK_TB_SOURCES) block/rtl/zedet_block.v \
+		2> $(BLOCK_TB_WORK)/iverilog.log || { cat $(BLOCK_TB_WORK)/iverilog.log; status=1; }; \
+	[ $$status -ne 0 ] || $(BLOCK_TB_VVP) || status=1; \
+	echo "time block-tb-rtl: $$((SECONDS - start)) s"; exit $$status
