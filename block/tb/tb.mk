@@ -9,12 +9,15 @@
 BLOCK_TB_SEED := 2026
 BLOCK_TB_EDGES := 256
 BLOCK_TB_WORK := build/block_tb
+BLOCK_TB_BENCH := block/tb/zedet_block_tb.v
+BLOCK_TB_STIMULUS := block/tb/stimulus.mem
+BLOCK_TB_EXPECTED := block/tb/expected.mem
 BLOCK_TB_NETLIST := $(BLOCK_RESULTS)/6_final.v
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-BLOCK_TB_SOURCES := block/tb/zedet_block_tb.v $(wildcard views/verilog/*.v)
+BLOCK_TB_SOURCES = $(BLOCK_TB_BENCH) $(wildcard views/verilog/*.v)
 BLOCK_TB_IVERILOG := iverilog -g2012 -gspecify -DUNIT_DELAY= -s zedet_block_tb
-BLOCK_TB_VVP := vvp -n $(BLOCK_TB_WORK)/sim.vvp +stimulus=block/tb/stimulus.mem \
-	+expected=block/tb/expected.mem +edges=$(BLOCK_TB_EDGES)
+BLOCK_TB_VVP = vvp -n $(BLOCK_TB_WORK)/sim.vvp +stimulus=$(BLOCK_TB_STIMULUS) \
+	+expected=$(BLOCK_TB_EXPECTED) +edges=$(BLOCK_TB_EDGES)
 
 .PHONY: block-tb block-tb-rtl block-tb-mem
 

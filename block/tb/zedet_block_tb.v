@@ -34,12 +34,6 @@ module zedet_block_tb;
     integer file;
     reg [13:0] seen;
     reg [13:0] want;
-    real edge_time;
-    real last_change;
-    real slowest;
-
-    always @(shift or count or sampled or sout_n)
-        last_change = $realtime;
 
     task apply(input integer row);
         {din, recirculate, load, oe} = stimulus[row];
@@ -79,17 +73,14 @@ module zedet_block_tb;
 
         // edge k at k * HALF, row k applied APPLY after it (row 0 at HALF - APPLY), check CHECK after it
         checked = 0;
-        slowest = 0.0;
         wait_until(HALF - APPLY);
         apply(0);
         for (k = 1; k <= edges; k = k + 1) begin
             wait_until(k * HALF);
             clk = ~clk;
-            edge_time = $realtime;
             wait_until(k * HALF + APPLY);
             apply(k);
             wait_until(k * HALF + CHECK);
-            if (last_change - edge_time > slowest) slowest = last_change - edge_time;
             seen = {shift, count, sampled, sout_n};
             want = expected[k - 1];
             for (position = 0; position < 14; position = position + 1) begin
@@ -103,7 +94,6 @@ module zedet_block_tb;
             end
         end
 
-        $display("slowest output change %0.3f ns after its edge, checks at %0.3f ns", slowest, CHECK);
         $display("PASS %0d edges, %0d bits checked", edges, checked);
         $finish;
     end
