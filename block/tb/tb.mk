@@ -41,3 +41,26 @@ block-tb-rtl:
 		2> $(BLOCK_TB_WORK)/iverilog.log || { cat $(BLOCK_TB_WORK)/iverilog.log; status=1; }; \
 	[ $$status -ne 0 ] || $(BLOCK_TB_VVP) || status=1; \
 	echo "time block-tb-rtl: $$((SECONDS - start)) s"; exit $$status
+
+# The routed netlist again with delays annotated from an SDF that OpenSTA writes from the flow's
+# results, so the kit's cells and the wires have delays too. OpenSTA writes both DETFF clock arcs
+# as one unqualified IOPATH CLK Q, and Icarus then applies the later one (the rising-edge arc)
+# to both edges, so block-tb with our own falling-edge delays stays the main run.
+BLOCK_TB_KIT_LIB := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+BLOCK_TB_SDF = $(BLOCK_TB_WORK)/zedet_block.sdf
+
+.PHONY: block-tb-sdf
+
+block-tb-sdf:
+	@start=$$SECONDS; status=0; mkdir -p $(BLOCK_TB_WORK); \
+	ZEDET_KIT_LIB=$(BLOCK_TB_KIT_LIB) ZEDET_LIB=views/lib/zedet_sc_hd__tt_027C_1v80.lib \
+		ZEDET_RESULTS=$(BLOCK_RESULTS) ZEDET_SDF=$(BLOCK_TB_SDF) \
+		sta -no_init -no_splash -exit block/tb/sdf.tcl > $(BLOCK_TB_WORK)/sta.log 2>&1 \
+		|| { cat $(BLOCK_TB_WORK)/sta.log; status=1; }; \
+	[ $$status -ne 0 ] || $(BLOCK_TB_IVERILOG) -ginterconnect -o $(BLOCK_TB_WORK)/sim.vvp $(BLOCK_TB_SOURCES) \
+		$(BLOCK_TB_NETLIST) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v \
+		2> $(BLOCK_TB_WORK)/iverilog.log || { cat $(BLOCK_TB_WORK)/iverilog.log; status=1; }; \
+	[ $$status -ne 0 ] || { $(BLOCK_TB_VVP) +sdf=$(BLOCK_TB_SDF) > $(BLOCK_TB_WORK)/vvp.log 2>&1 || status=1; \
+		grep -v 'TIMINGCHECK not supported' $(BLOCK_TB_WORK)/vvp.log; \
+		! grep -qE 'SDF ERROR|Error' $(BLOCK_TB_WORK)/vvp.log || { echo "block-tb-sdf: SDF annotation failed"; status=1; }; }; \
+	echo "time block-tb-sdf: $$((SECONDS - start)) s"; exit $$status

@@ -27,6 +27,7 @@ module zedet_block_tb;
     reg [13:0] expected [0:MAX_EDGES];
     reg [1023:0] stimulus_path;
     reg [1023:0] expected_path;
+    reg [1023:0] sdf_path;
     integer edges;
     integer k;
     integer position;
@@ -53,6 +54,8 @@ module zedet_block_tb;
         if (!$value$plusargs("expected=%s", expected_path)) bad_input("no +expected=");
         if (!$value$plusargs("edges=%d", edges)) bad_input("no +edges=");
         if (edges < 1 || edges > MAX_EDGES) bad_input("+edges= out of range");
+
+        if ($value$plusargs("sdf=%s", sdf_path)) $sdf_annotate(sdf_path, dut);
 
         // $readmemb only warns about a missing file, so it is opened first
         file = $fopen(stimulus_path, "r");
