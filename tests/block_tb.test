@@ -59,11 +59,11 @@ namespace eval block_tb_test {
     # Copies the bench and both .mem files into a fresh folder and runs make TARGET on them;
     # returns the exit code and the MISMATCH, BAD INPUT and PASS lines. Options: -patch applies
     # a fault and regenerates expected.mem, -without leaves a file out, -keep keeps only the first
-    # rows of expected.mem.
+    # rows of expected.mem, and -replace {FILE LINE TEXT} puts TEXT on line LINE (from 0) of FILE.
     proc bench {name target args} {
         variable root
         variable scratch
-        set options [dict merge {-patch {} -without {} -keep {}} $args]
+        set options [dict merge {-patch {} -without {} -keep {} -replace {}} $args]
         set copy [file join $scratch $name]
         file delete -force $copy
         file mkdir [file join $copy block tb]
@@ -83,6 +83,14 @@ namespace eval block_tb_test {
             set lines [split [read [set in [open $expected]]][close $in] \n]
             set out [open $expected w]
             puts $out [join [lrange $lines 0 [dict get $options -keep]] \n]
+            close $out
+        }
+        if {[dict get $options -replace] ne ""} {
+            lassign [dict get $options -replace] file number text
+            set path [file join $copy block tb $file]
+            set lines [split [read [set in [open $path]]][close $in] \n]
+            set out [open $path w]
+            puts -nonewline $out [join [lreplace $lines $number $number $text] \n]
             close $out
         }
         lassign [run make --no-print-directory -C $root $target \
@@ -193,6 +201,26 @@ test block-tb-expected-short {an expected file one row short fails} -body {
 test block-tb-stimulus-missing-bench {a missing stimulus file fails the bench} -body {
     block_tb_test::bad_input [block_tb_test::bench rtl_no_stimulus block-tb-rtl -without stimulus.mem]
 } -result {1 1}
+
+test block-tb-expected-long-row {an expected row with one digit too many fails} -body {
+    block_tb_test::bad_input [block_tb_test::bench rtl_long_row block-tb-rtl \
+        -replace {expected.mem 100 001001011_0001_0_z}]
+} -result {1 1}
+
+test block-tb-expected-bad-digit {an expected row with a character other than 0, 1, x or z fails} -body {
+    block_tb_test::bad_input [block_tb_test::bench rtl_bad_digit block-tb-rtl \
+        -replace {expected.mem 100 0100q011_0001_0_z}]
+} -result {1 1}
+
+test block-tb-stimulus-unknown {a stimulus row holding x fails} -body {
+    block_tb_test::bad_input [block_tb_test::bench rtl_stimulus_x block-tb-rtl -replace {stimulus.mem 100 10x0}]
+} -result {1 1}
+
+test block-tb-rtl-sout-n-driven {the RTL fails where sout_n is expected driven while oe is low} -body {
+    set row [lindex [block_tb_test::rows [file join $block_tb_test::root block tb expected.mem]] 39]
+    list [string index $row end] {*}[block_tb_test::mismatch [block_tb_test::bench rtl_sout_n block-tb-rtl \
+        -replace [list expected.mem 40 [string replace $row end end 1]]]]
+} -result {z 1 1}
 
 # Testbench on the routed netlist; a missing netlist fails both
 

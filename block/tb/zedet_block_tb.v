@@ -23,16 +23,17 @@ module zedet_block_tb;
         .shift(shift), .count(count), .sampled(sampled), .sout_n(sout_n)
     );
 
-    reg [3:0] stimulus [0:MAX_EDGES + 1];
-    reg [13:0] expected [0:MAX_EDGES];
+    reg [3:0] stimulus [0:MAX_EDGES];
+    reg [13:0] expected [0:MAX_EDGES - 1];
     reg [1023:0] stimulus_path;
     reg [1023:0] expected_path;
     reg [1023:0] sdf_path;
     integer edges;
+    integer stimulus_rows;
+    integer expected_rows;
     integer k;
     integer position;
     integer checked;
-    integer file;
     reg [13:0] seen;
     reg [13:0] want;
 
@@ -48,6 +49,70 @@ module zedet_block_tb;
         $fatal(1, "BAD INPUT %0s", what);
     endtask
 
+    function accepted(input [7:0] character, input allow_xz);
+        accepted = character == "0" || character == "1" || (allow_xz && (character == "x" || character == "z"));
+    endfunction
+
+    function four_state(input [7:0] character);
+        case (character)
+            "0": four_state = 1'b0;
+            "1": four_state = 1'b1;
+            "x": four_state = 1'bx;
+            default: four_state = 1'bz;
+        endcase
+    endfunction
+
+    // $readmemb only warns about a missing file or an overlong row, so the rows are read here.
+    // A row is 4 digits (din recirculate load oe) or 8_4_1_1 digits (shift count sampled sout_n),
+    // and // starts a comment line.
+    reg [8 * 256 - 1:0] line;
+    reg [13:0] row;
+    integer file;
+    integer length;
+    integer column;
+    integer width;
+
+    task read_rows(input [1023:0] path, input is_expected, output integer rows);
+        begin
+            file = $fopen(path, "r");
+            if (file == 0) bad_input("cannot open an input file");
+            width = is_expected ? 17 : 4;
+            rows = 0;
+            while (!$feof(file)) begin
+                line = 0;
+                length = $fgets(line, file);
+                if (length > 0 && line[7:0] == 8'h0a) begin
+                    line = line >> 8;
+                    length = length - 1;
+                end
+                if (length == 0) begin
+                    // end of file or an empty line
+                end else if (length >= 2 && line[8 * length - 1 -: 16] == "//") begin
+                    // comment
+                end else begin
+                    if (length != width) bad_input("a row of the wrong length");
+                    row = 0;
+                    position = 0;
+                    for (column = 0; column < width; column = column + 1) begin
+                        if (is_expected && (column == 1 || column == 3 || column == 8)) begin
+                            if (line[8 * column +: 8] != "_") bad_input("a row without its separators");
+                        end else begin
+                            if (!accepted(line[8 * column +: 8], is_expected))
+                                bad_input("a row with a character other than 0, 1, x or z");
+                            row[position] = four_state(line[8 * column +: 8]);
+                            position = position + 1;
+                        end
+                    end
+                    if (rows > MAX_EDGES) bad_input("too many rows");
+                    if (is_expected) expected[rows] = row;
+                    else stimulus[rows] = row[3:0];
+                    rows = rows + 1;
+                end
+            end
+            $fclose(file);
+        end
+    endtask
+
     initial begin
         // inputs
         if (!$value$plusargs("stimulus=%s", stimulus_path)) bad_input("no +stimulus=");
@@ -57,22 +122,10 @@ module zedet_block_tb;
 
         if ($value$plusargs("sdf=%s", sdf_path)) $sdf_annotate(sdf_path, dut);
 
-        // $readmemb only warns about a missing file, so it is opened first
-        file = $fopen(stimulus_path, "r");
-        if (file == 0) bad_input("cannot open the stimulus");
-        $fclose(file);
-        file = $fopen(expected_path, "r");
-        if (file == 0) bad_input("cannot open the expected outputs");
-        $fclose(file);
-        $readmemb(stimulus_path, stimulus);
-        $readmemb(expected_path, expected);
-
-        // Unread rows stay x, so a short, long or garbled file shows up here
-        for (k = 0; k <= edges; k = k + 1)
-            if ((^stimulus[k]) === 1'bx) bad_input("stimulus row unknown or missing");
-        if (stimulus[edges + 1] !== 4'bxxxx) bad_input("stimulus longer than +edges= + 1 rows");
-        if (expected[edges - 1] === 14'bx) bad_input("expected shorter than +edges= rows");
-        if (expected[edges] !== 14'bx) bad_input("expected longer than +edges= rows");
+        read_rows(stimulus_path, 1'b0, stimulus_rows);
+        read_rows(expected_path, 1'b1, expected_rows);
+        if (stimulus_rows != edges + 1) bad_input("stimulus rows are not +edges= + 1");
+        if (expected_rows != edges) bad_input("expected rows are not +edges=");
 
         // edge k at k * HALF, row k applied APPLY after it (row 0 at HALF - APPLY), check CHECK after it
         checked = 0;
