@@ -59,11 +59,12 @@ namespace eval block_tb_test {
     # Copies the bench and both .mem files into a fresh folder and runs make TARGET on them;
     # returns the exit code and the MISMATCH, BAD INPUT and PASS lines. Options: -patch applies
     # a fault and regenerates expected.mem, -without leaves a file out, -keep keeps only the first
-    # rows of expected.mem, and -replace {FILE LINE TEXT} puts TEXT on line LINE (from 0) of FILE.
+    # rows of expected.mem, -replace {FILE LINE TEXT} puts TEXT on line LINE (from 0) of FILE, and
+    # -make adds make arguments.
     proc bench {name target args} {
         variable root
         variable scratch
-        set options [dict merge {-patch {} -without {} -keep {} -replace {}} $args]
+        set options [dict merge {-patch {} -without {} -keep {} -replace {} -make {}} $args]
         set copy [file join $scratch $name]
         file delete -force $copy
         file mkdir [file join $copy block tb]
@@ -97,8 +98,8 @@ namespace eval block_tb_test {
             BLOCK_TB_WORK=[file join $copy work] \
             BLOCK_TB_BENCH=[file join $copy block tb zedet_block_tb.v] \
             BLOCK_TB_STIMULUS=[file join $copy block tb stimulus.mem] \
-            BLOCK_TB_EXPECTED=$expected] code output
-        list [expr {$code != 0}] [lsearch -all -inline -regexp [split $output \n] {^(FATAL: .*(MISMATCH|BAD INPUT)|PASS )}]
+            BLOCK_TB_EXPECTED=$expected {*}[dict get $options -make]] code output
+        list [expr {$code != 0}] [lsearch -all -inline -regexp [split $output \n] {^(FATAL: .*(MISMATCH|BAD INPUT)|PASS |sdf\.tcl: )}]
     }
 
     proc bad_input {result} {
@@ -230,6 +231,34 @@ test block-tb-routed-clean {the routed netlist passes every edge} -body {
 
 test block-tb-routed-stuck {the routed netlist fails against an expected count[2] stuck at 0} -body {
     block_tb_test::mismatch [block_tb_test::bench routed_stuck block-tb -patch block_expected_stuck.patch]
+} -result {1 1}
+
+# SDF run of the routed netlist
+
+test block-tb-sdf-clean {the routed netlist with SDF delays passes every edge} -body {
+    block_tb_test::bench sdf_clean block-tb-sdf
+} -result {0 {{PASS 256 edges, 3543 bits checked}}}
+
+test block-tb-sdf-stuck {the routed netlist with SDF delays fails against an expected count[2] stuck at 0} -body {
+    block_tb_test::mismatch [block_tb_test::bench sdf_stuck block-tb-sdf -patch block_expected_stuck.patch]
+} -result {1 1}
+
+test block-tb-sdf-no-spef {the SDF run fails without the routed parasitics} -body {
+    set results [file join $block_tb_test::scratch results_no_spef]
+    file delete -force $results
+    file mkdir $results
+    set routed [file join $block_tb_test::root build block results sky130hd zedet_block base]
+    foreach file {6_final.v 6_final.sdc} {
+        if {[file exists [file join $routed $file]]} { file copy [file join $routed $file] $results }
+    }
+    lassign [block_tb_test::bench sdf_no_spef block-tb-sdf -make [list BLOCK_RESULTS=$results]] failed lines
+    list $failed [string match {sdf.tcl: cannot read *6_final.spef} [lindex $lines 0]]
+} -result {1 1}
+
+test block-tb-sdf-nokit {the SDF run fails when the kit's Liberty is missing} -body {
+    lassign [block_tb_test::bench sdf_nokit block-tb-sdf \
+        -make [list BLOCK_TB_KIT_LIB=[file join $block_tb_test::scratch nokit sky130_fd_sc_hd__tt_025C_1v80.lib]]] failed lines
+    list $failed [string match {sdf.tcl: cannot read *nokit*} [lindex $lines 0]]
 } -result {1 1}
 
 file delete -force $block_tb_test::scratch
