@@ -58,9 +58,9 @@ namespace eval block_tb_test {
 
     # Copies the bench and both .mem files into a fresh folder and runs make TARGET on them;
     # returns the exit code and the MISMATCH, BAD INPUT and PASS lines. Options: -patch applies
-    # a fault and regenerates expected.mem, -without leaves a file out, -keep keeps only the first
-    # rows of expected.mem, -replace {FILE LINE TEXT} puts TEXT on line LINE (from 0) of FILE, and
-    # -make adds make arguments.
+    # a fault and regenerates expected.mem, -without leaves a file out, -keep N keeps only the first
+    # N data rows of expected.mem, -replace {FILE ROW TEXT} puts TEXT in place of data row ROW
+    # (from 0) of FILE, and -make adds make arguments.
     proc bench {name target args} {
         variable root
         variable scratch
@@ -82,14 +82,17 @@ namespace eval block_tb_test {
         }
         if {[dict get $options -keep] ne ""} {
             set lines [split [read [set in [open $expected]]][close $in] \n]
+            set data [lsearch -all -not -regexp $lines {^(//.*)?$}]
             set out [open $expected w]
-            puts $out [join [lrange $lines 0 [dict get $options -keep]] \n]
+            puts $out [join [lrange $lines 0 [lindex $data [dict get $options -keep]-1]] \n]
             close $out
         }
         if {[dict get $options -replace] ne ""} {
             lassign [dict get $options -replace] file number text
             set path [file join $copy block tb $file]
             set lines [split [read [set in [open $path]]][close $in] \n]
+            set data [lsearch -all -not -regexp $lines {^(//.*)?$}]
+            set number [lindex $data $number]
             set out [open $path w]
             puts -nonewline $out [join [lreplace $lines $number $number $text] \n]
             close $out
@@ -102,9 +105,11 @@ namespace eval block_tb_test {
         list [expr {$code != 0}] [lsearch -all -inline -regexp [split $output \n] {^(FATAL: .*(MISMATCH|BAD INPUT)|PASS |sdf\.tcl: )}]
     }
 
+    # exit status and the reason of a BAD INPUT stop
     proc bad_input {result} {
         lassign $result failed lines
-        list $failed [regexp {BAD INPUT} [lindex $lines 0]]
+        regexp {BAD INPUT (.*)$} [lindex $lines 0] -> reason
+        list $failed [expr {[info exists reason] ? $reason : "none"}]
     }
 
     proc mismatch {result} {
@@ -193,34 +198,34 @@ test block-tb-rtl-stuck {the RTL fails against an expected count[2] stuck at 0} 
 
 test block-tb-expected-missing {a missing expected file fails} -body {
     block_tb_test::bad_input [block_tb_test::bench rtl_missing block-tb-rtl -without expected.mem]
-} -result {1 1}
+} -result {1 {cannot open the expected outputs}}
 
 test block-tb-expected-short {an expected file one row short fails} -body {
     block_tb_test::bad_input [block_tb_test::bench rtl_short block-tb-rtl -keep 255]
-} -result {1 1}
+} -result {1 {expected rows are not +edges=}}
 
 test block-tb-stimulus-missing-bench {a missing stimulus file fails the bench} -body {
     block_tb_test::bad_input [block_tb_test::bench rtl_no_stimulus block-tb-rtl -without stimulus.mem]
-} -result {1 1}
+} -result {1 {cannot open the stimulus}}
 
 test block-tb-expected-long-row {an expected row with one digit too many fails} -body {
     block_tb_test::bad_input [block_tb_test::bench rtl_long_row block-tb-rtl \
         -replace {expected.mem 100 001001011_0001_0_z}]
-} -result {1 1}
+} -result {1 {a row of the wrong length}}
 
 test block-tb-expected-bad-digit {an expected row with a character other than 0, 1, x or z fails} -body {
     block_tb_test::bad_input [block_tb_test::bench rtl_bad_digit block-tb-rtl \
         -replace {expected.mem 100 0100q011_0001_0_z}]
-} -result {1 1}
+} -result {1 {a row with a character other than 0, 1, x or z}}
 
 test block-tb-stimulus-unknown {a stimulus row holding x fails} -body {
     block_tb_test::bad_input [block_tb_test::bench rtl_stimulus_x block-tb-rtl -replace {stimulus.mem 100 10x0}]
-} -result {1 1}
+} -result {1 {a row with a character other than 0, 1, x or z}}
 
 test block-tb-rtl-sout-n-driven {the RTL fails where sout_n is expected driven while oe is low} -body {
     set row [lindex [block_tb_test::rows [file join $block_tb_test::root block tb expected.mem]] 39]
     list [string index $row end] {*}[block_tb_test::mismatch [block_tb_test::bench rtl_sout_n block-tb-rtl \
-        -replace [list expected.mem 40 [string replace $row end end 1]]]]
+        -replace [list expected.mem 39 [string replace $row end end 1]]]]
 } -result {z 1 1}
 
 # Testbench on the routed netlist; a missing netlist fails both

@@ -75,7 +75,7 @@ module zedet_block_tb;
     task read_rows(input [1023:0] path, input is_expected, output integer rows);
         begin
             file = $fopen(path, "r");
-            if (file == 0) bad_input("cannot open an input file");
+            if (file == 0) bad_input(is_expected ? "cannot open the expected outputs" : "cannot open the stimulus");
             width = is_expected ? 17 : 4;
             rows = 0;
             while (!$feof(file)) begin
