@@ -8,11 +8,13 @@ module zedet_block_tb;
     localparam real CHECK = 2.25;
     localparam integer MAX_EDGES = 65536;
 
+    // The clock starting from x at time 0 is a falling edge to the DETFF models, so the inputs
+    // stay x until row 0 and that edge captures nothing the model does not expect.
     reg clk = 1'b0;
-    reg din = 1'b0;
-    reg recirculate = 1'b0;
-    reg load = 1'b0;
-    reg oe = 1'b0;
+    reg din;
+    reg recirculate;
+    reg load;
+    reg oe;
     wire [7:0] shift;
     wire [3:0] count;
     wire sampled;
