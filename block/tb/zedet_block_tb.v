@@ -105,7 +105,7 @@ module zedet_block_tb;
                             position = position + 1;
                         end
                     end
-                    if (rows > MAX_EDGES) bad_input("too many rows");
+                    if (rows >= (is_expected ? MAX_EDGES : MAX_EDGES + 1)) bad_input("too many rows");
                     if (is_expected) expected[rows] = row;
                     else stimulus[rows] = row[3:0];
                     rows = rows + 1;
