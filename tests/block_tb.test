@@ -60,11 +60,12 @@ namespace eval block_tb_test {
     # returns the exit code and the MISMATCH, BAD INPUT and PASS lines. Options: -patch applies
     # a fault and regenerates expected.mem, -without leaves a file out, -keep N keeps only the first
     # N data rows of expected.mem, -replace {FILE ROW TEXT} puts TEXT in place of data row ROW
-    # (from 0) of FILE, and -make adds make arguments.
+    # (from 0) of FILE, -rows N writes N copies of one valid row as expected.mem, and -make adds
+    # make arguments.
     proc bench {name target args} {
         variable root
         variable scratch
-        set options [dict merge {-patch {} -without {} -keep {} -replace {} -make {}} $args]
+        set options [dict merge {-patch {} -without {} -keep {} -replace {} -make {} -rows {}} $args]
         set copy [file join $scratch $name]
         file delete -force $copy
         file mkdir [file join $copy block tb]
@@ -85,6 +86,11 @@ namespace eval block_tb_test {
             set data [lsearch -all -not -regexp $lines {^(//.*)?$}]
             set out [open $expected w]
             puts $out [join [lrange $lines 0 [lindex $data [dict get $options -keep]-1]] \n]
+            close $out
+        }
+        if {[dict get $options -rows] ne ""} {
+            set out [open $expected w]
+            puts $out [join [lrepeat [dict get $options -rows] 00000000_0000_0_0] \n]
             close $out
         }
         if {[dict get $options -replace] ne ""} {
@@ -217,6 +223,14 @@ test block-tb-expected-bad-digit {an expected row with a character other than 0,
     block_tb_test::bad_input [block_tb_test::bench rtl_bad_digit block-tb-rtl \
         -replace {expected.mem 100 0100q011_0001_0_z}]
 } -result {1 {a row with a character other than 0, 1, x or z}}
+
+test block-tb-expected-rows-limit {65536 expected rows are read and then found not to match +edges=} -body {
+    block_tb_test::bad_input [block_tb_test::bench rtl_rows_limit block-tb-rtl -rows 65536]
+} -result {1 {expected rows are not +edges=}}
+
+test block-tb-expected-rows-over {65537 expected rows fail as too many} -body {
+    block_tb_test::bad_input [block_tb_test::bench rtl_rows_over block-tb-rtl -rows 65537]
+} -result {1 {too many rows}}
 
 test block-tb-stimulus-unknown {a stimulus row holding x fails} -body {
     block_tb_test::bad_input [block_tb_test::bench rtl_stimulus_x block-tb-rtl -replace {stimulus.mem 100 10x0}]
