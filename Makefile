@@ -106,7 +106,7 @@ build:
 
 # Every part runs even when an earlier one fails, and the target fails if any did.
 test: build
-	@status=0; for part in tcltest check-fits second-check signoff kit-reference; do $(MAKE) --no-print-directory $$part || status=1; done; exit $$status
+	@status=0; for part in tcltest check-fits second-check block-tb signoff kit-reference; do $(MAKE) --no-print-directory $$part || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -60,6 +60,32 @@ whose falling-edge hold is 0.688 ns at tt_027C_1v80, while the shift stages of T
 take the previous stage's Q directly. These counts are from the routed netlist of the run in the
 table below.
 
+Testbench
+---------
+
+block/tb/zedet_block_tb.v runs the routed netlist (build/block/.../6_final.v) under Icarus
+Verilog with our cells' Verilog models, whose specify delays are the tt_027C_1v80 Liberty's
+(``-gspecify``), and the kit's models, whose specify paths are all 0:0:0. So our cells switch
+with their Liberty delays, while the kit's glue, the clock tree, the hold buffers and the wires
+switch in zero time. Icarus does not run the $setuphold checks. ``make block-tb-sdf`` is an extra
+run with an SDF that OpenSTA writes from the routed block, which adds the kit's and the wires'
+delays. It is not the main run, because OpenSTA writes both DETFF clock arcs as one IOPATH
+without an edge and Icarus then applies the rising-edge delay to both edges.
+
+The testbench reads its stimulus and the expected outputs from block/tb/stimulus.mem and
+block/tb/expected.mem. A separate model in Tcl (block/tb/expected.tcl, ``make block-tb-mem``)
+writes both, from a fixed-seed xorshift32 stimulus (seed 2026) over 256 clock edges. The first
+8 edges shift known bits in, since there is no reset, and load is high for the first 2. Inputs
+change 1.25 ns after each edge and every output is compared 2.25 ns after it, exactly, so an x,
+or a z where a level is expected, is a mismatch. sout_n must be z while oe is low. The run stops
+at the first mismatch with a MISMATCH line and a non-zero exit, and prints PASS only when every
+edge matched. Bits that the block cannot know yet in the first edges are x in the expected file
+and are not compared (41 of 3584).
+
+``make block-tb`` is part of ``make test``. tests/block_tb.test also applies the deliberate test
+bug tests/faults/block_expected_stuck.patch to a copy, which holds count[2] at 0 in the expected
+sequence, and requires that copy to stop with a MISMATCH while the clean copy passes.
+
 Results
 -------
 
