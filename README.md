@@ -14,7 +14,7 @@ packages, ngspice decks are written by Tcl, and the tests are tcltest. Make driv
 | command | what it does |
 |---|---|
 | `make` | builds every view into build/: GDS and LEF from the Magic scripts, schematics from topology and sizes, the fits at all three corners, and Liberty and Verilog from the characterisation results |
-| `make test` | builds what `make` builds, then runs the tcltest suites, the h = 5 fit check, the second simulation of the tt Liberty (`make second-check`), `signoff run signoff/cells.toml` and `signoff run signoff/kit_reference.toml` |
+| `make test` | builds what `make` builds, then runs the tcltest suites, the h = 5 fit check, the second simulation of the tt Liberty (`make second-check`), the block's testbench (`make block-tb`), `signoff run signoff/cells.toml` and `signoff run signoff/kit_reference.toml` |
 | `make sizes` | sizes each cell by logical effort from its topology paths and views/fits at ss_125C_1v60 into build/sizes (`make views` copies them to views/sizes, which the layouts are drawn from) |
 | `make clkq` | runs the clock-to-Q bench on every sized flip-flop and on the kit's dfxtp_1 at all three corners, one ngspice process per cell and corner |
 | `make select-overlap` | runs the select-overlap bench on Topology C's extracted cell at all three corners: how long both AOI22 selects stay above VDD/2 at each clock edge, failing when they do not overlap or are both below it |
@@ -30,6 +30,9 @@ packages, ngspice decks are written by Tcl, and the tests are tcltest. Make driv
 | `make kit-reference-report` | runs signoff's reference check on that Liberty with every corner kept and writes the medians into doc/kit_reference_figures.rst |
 | `make margins` | prints the setup and hold margins of Topology A at each corner at the block's 5 ns period from views/lib, and names the worst corner |
 | `make sizing-doc` | writes doc/sizing.rst, the sizer's paths and predicted delays beside `make clkq` on the extracted cell, remaking the sizes and the clock-to-Q results first where they are stale |
+| `make block` | places and routes the block (block/rtl/zedet_block.v, every library cell) with OpenROAD-flow-scripts on sky130hd into build/block, from the LEF, GDS and tt Liberty just built |
+| `make block-doc` | writes doc/block_figures.rst, the block's slack, area, cell count and utilisation from the flow's final report |
+| `make block-tb` | runs the Icarus Verilog testbench of the routed block against block/tb/expected.mem over 256 clock edges (`make block-tb-rtl` on the RTL, `make block-tb-sdf` with an SDF from OpenSTA, `make block-tb-mem` remakes the stimulus and expected outputs) |
 
 On a fresh clone `make test` alone is enough, and it prints the wall time of each part. `make
 views` copies the rebuilt LEF, schematics, fits, Liberty and Verilog into views/ for commit. CI
@@ -53,6 +56,7 @@ released.
 | le/ | the logical-effort sizer (zedet::le) and `tclsh le/size.tcl PATHFILE` |
 | char/ | fanout sweeps and fits (zedet::char), the characteriser, the Liberty writer liberty.tcl and the Verilog writer verilog.tcl, the capture bench that signoff runs (capture_bench.tcl, zedet::capture) and the margin reader margins.tcl, and in char/second/ the decks and runner of the second simulation (zedet::second) |
 | views/ | generated and committed views: sizes/, spice/, lef/, fits/, lib/ and verilog/ (each names its generator in its first line) |
+| block/ | rtl/ (the block), flow/ (config.mk and block.sdc for OpenROAD-flow-scripts), tb/ (the testbench and its expected-sequence model), the flow's make rules and the report reader |
 | signoff/ | cells.toml, the locked cells.limits.toml, pending |
 | tests/ | tcltest suites, cases/ (inputs we write), fixtures/ (files from elsewhere), faults/ (planted bugs) |
 | doc/ | design review and reports |
