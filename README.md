@@ -13,7 +13,7 @@ packages, ngspice decks are written by Tcl, and the tests are tcltest. Make driv
 
 | command | what it does |
 |---|---|
-| `make` | builds every view into build/: GDS and LEF from the Magic scripts, schematics from topology and sizes, the fits at all three corners, and Liberty and Verilog from the characterisation results |
+| `make` | builds every view into build/: GDS and LEF from the Magic scripts, schematics from topology and sizes, the fits at all three corners, Liberty and Verilog from the characterisation results, and the routed block in build/block |
 | `make test` | builds what `make` builds, then runs the tcltest suites, the h = 5 fit check, the second simulation of the tt Liberty (`make second-check`), the block's testbench (`make block-tb`), `signoff run signoff/cells.toml` and `signoff run signoff/kit_reference.toml` |
 | `make sizes` | sizes each cell by logical effort from its topology paths and views/fits at ss_125C_1v60 into build/sizes (`make views` copies them to views/sizes, which the layouts are drawn from) |
 | `make clkq` | runs the clock-to-Q bench on every sized flip-flop and on the kit's dfxtp_1 at all three corners, one ngspice process per cell and corner |
