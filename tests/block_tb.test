@@ -174,7 +174,7 @@ test block-tb-committed {the committed stimulus and expected outputs are what th
         [expr {$expected eq [block_tb_test::rows [file join $block_tb_test::root block tb expected.mem]]}]
 } -result {1 1}
 
-# Generator: expected outputs, checked by hand
+# Generator: expected outputs against sequences worked out apart from it
 
 test block-tb-hand8 {8 edges of filling, loading and recirculating an unknown bit} -body {
     block_tb_test::expected_of [file join $block_tb_test::cases hand8.stimulus]
