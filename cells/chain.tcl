@@ -259,3 +259,14 @@ proc aoi_half {prefix key data select n_nets p_nets data_options select_options}
     }
     return [list [lindex $columns 0] [lindex $columns 3] [lindex $columns 1]]
 }
+
+# Every flip-flop's front: CLK -> CKN -> CKP with the second inverter ending on CKP, then the
+# input inverter D -> DB; returns the gate columns of CLK and of D
+proc clock_and_input {pin_y} {
+    lassign [pair clk2 clk2] count_n - count_p -
+    set ends [expr {max($count_n, $count_p) % 2 ? {CKP rail} : {rail CKP}}]
+    inverter clk2 clk2 CKN {*}$ends right 0 [list -taps [list [line 4]]]
+    set clock_gates [inverter clk1 clk1 CLK rail CKN left 0 [list -want $pin_y -stubs $pin_y]]
+    set input_gates [inverter in in D rail DB right 0 [list -want $pin_y -stubs $pin_y]]
+    return [list $clock_gates $input_gates]
+}

@@ -18,14 +18,8 @@ set type_b [list -n_taps [list [line 5]] -p_taps [list [line 0]] -stagger 1]
 
 hd::row_clear
 
-# Clock inverters: CLK -> CKN -> CKP
-lassign [pair clk2 clk2] count_n - count_p -
-set ends [expr {max($count_n, $count_p) % 2 ? {CKP rail} : {rail CKP}}]
-inverter clk2 clk2 CKN {*}$ends right 0 [list -taps [list [line 4]]]
-set clock_gates [inverter clk1 clk1 CLK rail CKN left 0 [list -want $pin_y -stubs $pin_y]]
-
-# Input inverter: D -> DB
-set input_gates [inverter in in D rail DB right 0 [list -want $pin_y -stubs $pin_y]]
+# Clock pair and input inverter
+lassign [clock_and_input $pin_y] clock_gates input_gates
 
 # Latch R: forward inverter, keeper, input clocked inverter
 set ir_want [hd::snap [expr {[line 3] - 0.08}]]

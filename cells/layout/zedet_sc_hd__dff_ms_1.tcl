@@ -21,14 +21,8 @@ proc first_net {prefix key net} {
 
 hd::row_clear
 
-# Clock inverters: CLK -> CKN -> CKP
-lassign [pair clk2 clk2] count_n - count_p -
-set ends [expr {max($count_n, $count_p) % 2 ? {CKP rail} : {rail CKP}}]
-inverter clk2 clk2 CKN {*}$ends right 0 [list -taps [list [line 4]]]
-set clock_gates [inverter clk1 clk1 CLK rail CKN left 0 [list -want $pin_y -stubs $pin_y]]
-
-# Input inverter: D -> DB
-set input_gates [inverter in in D rail DB right 0 [list -want $pin_y -stubs $pin_y]]
+# Clock pair and input inverter
+lassign [clock_and_input $pin_y] clock_gates input_gates
 
 # Master: transmission gate, keeper stack, forward inverter
 passgate tgm tgm tgm_n CKN tgm_p CKP DB SM [list -n_taps [list [line 0]] -p_taps [list [line 5]]]
