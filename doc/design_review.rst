@@ -30,8 +30,9 @@ show with a failing case. The plan was then changed for each finding. The full c
      - Both are library cells with Liberty and Verilog (legal pairs CLK and CLK_N, S and S_N, Y's
        capacitance with the driver off), and the block places one of each.
      - Both are drawn and listed in signoff/cells.toml, where drc, abutment, lvs, pex, lef,
-       original and rebuilt pass, and both are fitted in views/fits. Their Liberty, Verilog and
-       the block are still open in signoff/pending.
+       original and rebuilt pass, and both are fitted in views/fits. Their Liberty and Verilog pass
+       signoff's logic, liberty and arcs checks, and the block (``make block``) places one of each,
+       with signoff's routed check passing on it.
    * - DR3
      - Behind an off minimum transmission gate with D opposite, a held 0 drifted 15 mV in 10 us
        and a held 1 still read 1.21 V after 1 ms at ss_125C_1v60. A copy with its feedback cut
