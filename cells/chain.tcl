@@ -270,3 +270,23 @@ proc clock_and_input {pin_y} {
     set input_gates [inverter in in D rail DB right 0 [list -want $pin_y -stubs $pin_y]]
     return [list $clock_gates $input_gates]
 }
+
+# Topology A's latch R from DB: transmission gate onto SR, keeper stack, forward inverter to SRB,
+# with the clocks of the gate on the outer met1 lines and the keeper's on lines 1 and 4. Returns
+# the keeper finger widths, the SRB bus height and SR's wall.
+proc latch_r {} {
+    passgate tgr tg tgr_n CKN tgr_p CKP DB SR [list -n_taps [list [line 0]] -p_taps [list [line 5]]]
+    set keep_n [single fbr_nc nfet keep_n keeper]
+    set keep_p [single fbr_pc pfet keep_p keeper]
+    set ir_want [hd::snap [expr {[line 3] - 0.08}]]
+    set srb_y [bus_above fwd $ir_want [line 3]]
+    start SR 0
+    set sr_wall [lindex $::last 0]
+    hd::col_tgate fbr_c [list fbr_nc CKP $keep_n] [list fbr_pc CKN $keep_p] \
+        -n_taps [list [line 1]] -p_taps [list [line 4]]
+    hd::col_gate fbr_d [list fbr_nd SRB $keep_n] [list fbr_pd SRB $keep_p] \
+        -want $srb_y -stubs $srb_y -xoff 0.06
+    slot rail 1
+    inverter ir fwd SR rail SRB left 1 [list -want $ir_want -taps [list [line 3]]]
+    return [list $keep_n $keep_p $srb_y $sr_wall]
+}

@@ -18,19 +18,7 @@ hd::row_clear
 lassign [clock_and_input $pin_y] clock_gates input_gates
 
 # Latch R: transmission gate, keeper stack, forward inverter
-passgate tgr tg tgr_n CKN tgr_p CKP DB SR [list -n_taps [list [line 0]] -p_taps [list [line 5]]]
-set keep_n [single fbr_nc nfet keep_n keeper]
-set keep_p [single fbr_pc pfet keep_p keeper]
-set ir_want [hd::snap [expr {[line 3] - 0.08}]]
-set srb_y [bus_above fwd $ir_want [line 3]]
-start SR 0
-set sr_wall [lindex $last 0]
-hd::col_tgate fbr_c [list fbr_nc CKP $keep_n] [list fbr_pc CKN $keep_p] \
-    -n_taps [list [line 1]] -p_taps [list [line 4]]
-hd::col_gate fbr_d [list fbr_nd SRB $keep_n] [list fbr_pd SRB $keep_p] \
-    -want $srb_y -stubs $srb_y -xoff 0.06
-slot rail 1
-inverter ir fwd SR rail SRB left 1 [list -want $ir_want -taps [list [line 3]]]
+lassign [latch_r] keep_n keep_p srb_y sr_wall
 
 # Mux
 single mr_n nfet mux_n mux
