@@ -47,7 +47,10 @@ capture on both. Outputs carry 10 fF.
 
 Magic's LEF writer emits NOWIREEXTENSIONATPIN, which LEF 5.6 made obsolete and which OpenROAD
 warns about. cells/draw.tcl drops that line from every LEF it writes, so the flow reads our LEF
-with no warning.
+with no warning. The flow log of the CI run of commit 48458a4 has no warning that names our cells
+or a LEF parser message. Its remaining warnings are about the platform's technology LEF (LEF58
+enclosure rules the router skips), the kit's decap_12 having no Liberty, and the GUI's images.
+Nothing checks this in CI.
 
 The statetable DETFF goes through every step. The clock-tree builder counted 13 sinks, the eight
 shift stages, four counter bits and the single-edge reference, and OpenSTA times each DETFF as a
