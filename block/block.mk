@@ -21,6 +21,7 @@ $(BLOCK_FINAL) &: block/rtl/zedet_block.v block/flow/config.mk block/flow/block.
 		WORK_HOME=$(CURDIR)/$(BLOCK_WORK) ZEDET_ROOT=$(CURDIR) ZEDET_CELLS="$(CELLS)" \
 		> $(BLOCK_WORK)/flow.log 2>&1 || { tail -n 40 $(BLOCK_WORK)/flow.log; exit 1; }
 	@grep -E '^(Total|[0-9]_[0-9a-z_]+) ' $(BLOCK_WORK)/flow.log | tail -n 25
+	tclsh block/report.tcl lef-warnings $(BLOCK_WORK)/flow.log
 
 # Figures of doc/block.rst from the finished flow
 block-doc: $(BLOCK_FINAL)

@@ -61,6 +61,26 @@ proc ::zedet::block::cell_counts {path prefix} {
     return $counts
 }
 
+# Warnings of the flow log about our cells or from the LEF parser, which must be none
+proc ::zedet::block::lef_warnings {path} {
+    if {![file readable $path]} {
+        error "block: no flow log $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {(?m)^\[INFO [A-Z]+-[0-9]+\]} $text]} {
+        error "block: $path holds no OpenROAD message"
+    }
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {warn} $line] && [regexp {LEFPARS|zedet_sc_hd__} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return [lsort -unique $found]
+}
+
 proc ::zedet::block::table {header rows} {
     set widths {}
     foreach cell $header { lappend widths [string length $cell] }
@@ -112,8 +132,16 @@ proc ::zedet::block::document {values counts cells commit} {
 }
 
 proc ::zedet::block::main {arguments} {
+    if {[lindex $arguments 0] eq "lef-warnings"} {
+        set found [lef_warnings [lindex $arguments 1]]
+        if {[llength $found] > 0} {
+            error "block: the flow warned about our LEF or cells:\n[join $found \n]"
+        }
+        puts "block: no warning about our LEF or cells in [lindex $arguments 1]"
+        return
+    }
     if {[llength $arguments] < 5} {
-        error "usage: tclsh block/report.tcl METRICS_JSON NETLIST OUT COMMIT CELL..."
+        error "usage: tclsh block/report.tcl METRICS_JSON NETLIST OUT COMMIT CELL...\n   or: tclsh block/report.tcl lef-warnings FLOW_LOG"
     }
     lassign $arguments metrics netlist out commit
     set cells [lrange $arguments 4 end]

@@ -50,7 +50,8 @@ warns about. cells/draw.tcl drops that line from every LEF it writes, so the flo
 with no warning. The flow log of the CI run of commit 48458a4 has no warning that names our cells
 or a LEF parser message. Its remaining warnings are about the platform's technology LEF (LEF58
 enclosure rules the router skips), the kit's decap_12 having no Liberty, and the GUI's images.
-Nothing checks this in CI.
+``make block`` fails when a warning of the flow log names one of our cells or comes from the LEF
+parser (``tclsh block/report.tcl lef-warnings``).
 
 The statetable DETFF goes through every step. The clock-tree builder counted 13 sinks, the eight
 shift stages, four counter bits and the single-edge reference, and OpenSTA times each DETFF as a

@@ -72,4 +72,26 @@ test block-doc-utilisation-hand {the utilisation equals the cell area over the c
     expr {abs([dict get $values utilisation] - [dict get $values cell_area] / [dict get $values core_area]) < 1e-9}
 } -result 1
 
+# Flow log
+
+test block-lef-clean {a log whose only warnings are the platform's has none of ours} -body {
+    zedet::block::lef_warnings [file join $cases flow_clean.txt]
+} -result {}
+
+test block-lef-warning {the LEF parser's warning and one naming our cell are both found} -body {
+    llength [zedet::block::lef_warnings [file join $cases flow_lef_warning.txt]]
+} -result 2
+
+test block-lef-missing {a missing flow log fails} -body {
+    zedet::block::lef_warnings [file join $cases no_such.log]
+} -returnCodes error -match glob -result {block: no flow log *no_such.log}
+
+test block-lef-garbled {a log with no OpenROAD message fails} -body {
+    zedet::block::lef_warnings [makeFile "make: nothing" garbled_flow.txt]
+} -returnCodes error -match glob -result {block: *garbled_flow.txt holds no OpenROAD message}
+
+test block-lef-main {the command fails when the flow warned about our LEF} -body {
+    zedet::block::main [list lef-warnings [file join $cases flow_lef_warning.txt]]
+} -returnCodes error -match glob -result {block: the flow warned about our LEF or cells:*LEFPARS-2008*}
+
 cleanupTests
