@@ -53,14 +53,15 @@ enclosure rules the router skips), the kit's decap_12 having no Liberty, and the
 ``make block`` fails when a warning of the flow log names one of our cells or comes from the LEF
 parser (``tclsh block/report.tcl lef-warnings``).
 
-The statetable DETFF goes through every step. The clock-tree builder counted 13 sinks, the eight
+The statetable DETFF goes through every step. In the CI run of commit 48458a4, whose figures are
+below, the clock-tree builder counted 13 sinks, the eight
 shift stages, four counter bits and the single-edge reference, and OpenSTA times each DETFF as a
 rising- and a falling-edge flip-flop, so paths of half a period from one edge to the other are
 checked. OpenROAD's instance report classes the DETFFs as multi-input combinational cells, because
 its classes know only ff and latch groups, and the single-edge reference as the one sequential
 cell. The resizer added 22 timing-repair buffers. Among them is a delay cell
 (sky130_fd_sc_hd__dlygate4sd3_1) in front of each Topology C shift stage (stage2 and stage5),
-whose falling-edge hold is 0.688 ns at tt_027C_1v80, while the shift stages of Topologies A and B
+whose falling-edge hold is 0.688 ns in the tt_027C_1v80 Liberty, while the shift stages of Topologies A and B
 take the previous stage's Q directly. These counts are from the routed netlist of the run in the
 table below.
 
@@ -98,6 +99,6 @@ Results
 The worst setup path runs from oe, launched at the falling edge with 1.0 ns of input delay,
 through the inverter of oe and the clocked inverter's enable to sout_n, required 1.0 ns before
 the next rising edge. The minimum clocked inverter drives the 10 fF port with a 0.65 ns slew and
-takes 0.47 ns, so the path misses by about 0.2 ns. The resizer cannot buffer a three-state net.
+takes 0.47 ns in that run's final timing report, so the path misses by about 0.2 ns. The resizer cannot buffer a three-state net.
 Every register-to-register path meets setup and hold. The miss is the row zedet:block:io_setup in
 signoff/pending.
