@@ -27,6 +27,11 @@ tt_027C_1v80   tt       1.80  27 C         views/lib/zedet_sc_hd__tt_027C_1v80.l
 ff_n40C_1v95   ff       1.95  -40 C        views/lib/zedet_sc_hd__ff_n40C_1v95.lib
 =============  =======  ====  ===========  ============
 
+The three corners do not bound the range. At 1.60 V slow silicon is slower at -40 C than at 125 C
+(temperature inversion), and D that meets the ss_125C_1v60 setup or hold can be taken wrongly
+there. That corner is not characterised, so the ss_125C_1v60 Liberty does not bound timing on cold
+slow silicon.
+
 Thresholds and units follow the kit's sky130_fd_sc_hd Liberty, so our figures line up with the
 kit's. Delays run from 50% of the input to 50% of the output, a transition is the 20 to 80% time,
 and an input of transition t is a straight ramp from rail to rail in t/0.6. The Liberty states
@@ -265,11 +270,12 @@ now takes under a second.
 Margins at the block's period
 -----------------------------
 
-``make margins`` (here at commit ed21a4b) reads setup, hold and clock-to-Q from each corner's Liberty at 0.15 ns on CLK
-and D and 0.005 pF on Q, and prints the margins at a 5 ns period (char/margins.tcl). A path runs
-from one edge to the opposite edge 2.5 ns later, so the setup margin is 2.5 ns less clock-to-Q of
-the launching edge and setup of the capturing edge, each with the same data sense. The hold
-margin at an edge is clock-to-Q less hold at that edge. A missing corner fails the command.
+``make margins`` (here at commit ed21a4b) reads Topology A's setup, hold and clock-to-Q from each
+corner's Liberty at 0.15 ns on CLK and D and 0.005 pF on Q, and prints the margins at a 5 ns
+period (char/margins.tcl). A path runs from one edge to the opposite edge 2.5 ns later, so the
+setup margin is 2.5 ns less clock-to-Q of the launching edge and setup of the capturing edge, each
+with the same data sense. The hold margin at an edge is clock-to-Q less hold at that edge. A
+missing corner fails the command.
 
 =============  ===============  ===============  =========  =========
 corner         setup rise>fall  setup fall>rise  hold rise  hold fall
@@ -279,8 +285,8 @@ tt_027C_1v80   1939.0 ps        1881.9 ps        453.9 ps   411.1 ps
 ff_n40C_1v95   2121.5 ps        2062.3 ps        308.7 ps   269.6 ps
 =============  ===============  ===============  =========  =========
 
-The worst setup corner is ss_125C_1v60 and the worst hold corner ff_n40C_1v95, which also has the
-least margin overall.
+Of the three corners, Topology A's worst setup corner is ss_125C_1v60 and its worst hold corner
+ff_n40C_1v95, which also has the least margin overall.
 
 One corner failing
 ------------------

@@ -3,8 +3,8 @@
 Zedet is a small SKY130 standard-cell library and the study behind it. We compare
 dual-edge-triggered flip-flop (DETFF) topologies, size their stages by logical effort with gate
 parameters fitted on extracted layouts, draw each cell in the sky130_fd_sc_hd template with Magic,
-and characterise it after extraction over -40 to 125 C. The library is for a maintainer who must
-pick one DETFF and one 2-bit bank for the next release.
+and characterise it after extraction at three corners between -40 and 125 C. The library is for a
+maintainer who must pick one DETFF and one 2-bit bank for the next release.
 
 Everything we write is Tcl: Magic scripts paint each layout, the sizer and characteriser are Tcl
 packages, ngspice decks are written by Tcl, and the tests are tcltest. Make drives the flow.
